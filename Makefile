@@ -1,0 +1,31 @@
+CONFIG := signoff/kouri-track.toml
+BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise
+
+.PHONY: all rtl typical test unit signoff clean
+
+all: typical
+
+rtl: build/rtl/tune_ctrl.vvp
+
+build/rtl/tune_ctrl.vvp: rtl/tune_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
+
+# every bench once at the typical corner, with the table in build/signoff/*.sim.*/spec/table.md
+typical: rtl
+	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0
+
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: rtl
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

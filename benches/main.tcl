@@ -1,0 +1,84 @@
+source [file join [file dirname [info script]] tcl filter.tcl]
+
+# code nearest 100 MHz in the high range, the range that reset selects
+set target 100e6
+set range 1
+set code [filter::search $range $target]
+if {$code eq ""} {
+    error "main: the high range does not reach [expr {$target / 1e6}] MHz"
+}
+set centre [filter::centre $range $code]
+puts "high range: code $code, centre [format %.2f [expr {$centre / 1e6}]] MHz from AC"
+
+set logic [file join $sim::root build rtl tune_ctrl.vvp]
+if {![file readable $logic]} {
+    error "main: $logic is missing; run make rtl first"
+}
+file copy -force $logic [file join [sim::folder] tune_ctrl.vvp]
+
+# reset at 2 ns, then tune_ctrl loads the code on the clock edge at 25 ns
+set vdd [sim::setting SIGNOFF_VDD]
+set edges "100p"
+set clock [list "vclk clk 0 pulse(0 $vdd 5n $edges $edges 4.9n 10n)"]
+set reset [list "vrst rst_n 0 pwl(0 $vdd 1n $vdd 1.1n 0 3n 0 3.1n $vdd)"]
+set load [list "vload load 0 pwl(0 0 16n 0 16.1n $vdd 26n $vdd 26.1n 0)"]
+set data [list "vrange_d range_d 0 [expr {$range ? $vdd : 0}]"]
+foreach bit {5 4 3 2 1 0} level [fixture::bits $code] {
+    lappend data "vcode_d$bit code_d$bit 0 [expr {$level ? $vdd : 0}]"
+}
+set bridge [list \
+    "ain \[clk rst_n load range_d code_d5 code_d4 code_d3 code_d2 code_d1 code_d0\] \[dclk drst dload drange d5 d4 d3 d2 d1 d0\] to_logic" \
+    ".model to_logic adc_bridge in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}] rise_delay=10p fall_delay=10p" \
+    "atune \[dclk drst dload drange d5 d4 d3 d2 d1 d0\] \[qrange q5 q4 q3 q2 q1 q0\] tune_ctrl" \
+    ".model tune_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"tune_ctrl.vvp\"\]" \
+    "aout \[qrange q5 q4 q3 q2 q1 q0\] \[range_x code5_x code4_x code3_x code2_x code1_x code0_x\] to_pins" \
+    ".model to_pins dac_bridge out_low=0 out_high=$vdd t_rise=$edges t_fall=$edges"]
+# each register output drives its pin through the on-resistance of a small logic driver
+foreach pin {range code5 code4 code3 code2 code1 code0} {
+    set wire [expr {$pin eq "range" ? "range_hi" : $pin}]
+    lappend bridge "rdrive_$pin ${pin}_x $wire 300"
+}
+
+# two tones of -25 dBm each at the centre and three times it, equal at the source
+set amplitude [expr {[fixture::open_circuit_peak -25.0] / 2.0}]
+set third [expr {3.0 * $centre}]
+set positive "sin(0 $amplitude $centre 0 0 0)"
+set negative "sin(0 -$amplitude $centre 0 0 0)"
+set tones [fixture::source $positive $negative]
+lappend tones "vthird_p srcp_x 0 sin(0 $amplitude $third 0 0 0)" "vthird_n srcn_x 0 sin(0 -$amplitude $third 0 0 0)"
+set tones [string map {"vsrcp srcp 0" "vsrcp srcp srcp_x" "vsrcn srcn 0" "vsrcn srcn srcn_x"} $tones]
+
+# the window holds whole periods of the centre tone, so of its third harmonic too
+set settle 300e-9
+set periods [expr {round(200e-9 * $centre)}]
+set stop [expr {$settle + $periods / $centre}]
+set step [expr {1.0 / ($third * 40.0)}]
+set control [list .control "set wr_singlescale" "tran $step [expr {$stop + 2e-9}] 0 $step" \
+    "let vout = v(out_p) - v(out_n)" "wrdata tones.txt vout"]
+set before 15e-9
+set after [expr {$stop - 1e-9}]
+foreach pin {range_hi code5 code4 code3 code2 code1 code0} {
+    lappend control "meas tran ${pin}_before find v($pin) at=$before" "meas tran ${pin}_after find v($pin) at=$after"
+}
+lappend control .endc
+set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] $control] kouri_track]
+
+# the pins hold the reset state before the load and the loaded code after it
+foreach {when levels} [list before [concat 1 [fixture::bits 32]] after [concat $range [fixture::bits $code]]] {
+    foreach pin {range_hi code5 code4 code3 code2 code1 code0} level $levels {
+        set volts [sim::value $log ${pin}_$when]
+        if {abs($volts - $level * $vdd) > 0.1 * $vdd} {
+            error "main: $pin is $volts V $when the load, not the level that tune_ctrl should give"
+        }
+    }
+}
+
+set rows [sim::table tones.txt 2]
+set times [measure::column $rows 0]
+set values [measure::column $rows 1]
+set wanted [measure::tone $times $values $centre $settle $stop]
+set unwanted [measure::tone $times $values $third $settle $stop]
+sim::report wanted_mv [expr {$wanted * 1e3}]
+sim::report third_mv [expr {$unwanted * 1e3}]
+sim::report rej3_db [expr {[measure::db $wanted] - [measure::db $unwanted]}]
+filter::headroom

@@ -1,0 +1,321 @@
+package require Tcl 8.6
+
+namespace eval measure {
+    namespace export *
+}
+
+# table reading
+
+proc measure::read_table {path columns} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] in {# *}} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] < $columns} {
+            error "measure: $path has a short line: $line"
+        }
+        set row {}
+        foreach word [lrange $words 0 [expr {$columns - 1}]] {
+            if {![regexp $number $word]} {
+                error "measure: $path has a value that is not a number: $word"
+            }
+            lappend row [expr {double($word)}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} {
+        error "measure: $path holds fewer than three rows"
+    }
+    return $rows
+}
+
+proc measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+proc measure::db {value} {
+    if {$value <= 0} {
+        error "measure: no decibels of $value"
+    }
+    return [expr {20.0 * log10($value)}]
+}
+
+# frequency response
+
+proc measure::peak {freqs mags} {
+    set count [llength $freqs]
+    if {$count != [llength $mags] || $count < 3} {
+        error "measure: a response needs equal frequency and magnitude lists of three points or more"
+    }
+    set best 0
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $mags $i] > [lindex $mags $best]} {
+            set best $i
+        }
+    }
+    if {$best == 0 || $best == $count - 1} {
+        error "measure: the response peaks at the end of the sweep ([lindex $freqs $best] Hz)"
+    }
+
+    # parabola through three points in log frequency and decibels
+    set x0 [expr {log([lindex $freqs [expr {$best - 1}]])}]
+    set x1 [expr {log([lindex $freqs $best])}]
+    set x2 [expr {log([lindex $freqs [expr {$best + 1}]])}]
+    set y0 [db [lindex $mags [expr {$best - 1}]]]
+    set y1 [db [lindex $mags $best]]
+    set y2 [db [lindex $mags [expr {$best + 1}]]]
+    set d01 [expr {($y1 - $y0) / ($x1 - $x0)}]
+    set d12 [expr {($y2 - $y1) / ($x2 - $x1)}]
+    set curve [expr {($d12 - $d01) / ($x2 - $x0)}]
+    if {$curve >= 0} {
+        return [list [lindex $freqs $best] [lindex $mags $best]]
+    }
+    set top [expr {0.5 * ($x0 + $x1) - $d01 / (2.0 * $curve)}]
+    set level [expr {$y1 + $d01 * ($top - $x1) + $curve * ($top - $x0) * ($top - $x1)}]
+    return [list [expr {exp($top)}] [expr {pow(10.0, $level / 20.0)}]]
+}
+
+proc measure::crossing {freqs mags level from step} {
+    set count [llength $freqs]
+    for {set i $from} {$i + $step >= 0 && $i + $step < $count} {incr i $step} {
+        set j [expr {$i + $step}]
+        set a [lindex $mags $i]
+        set b [lindex $mags $j]
+        if {($a - $level) * ($b - $level) <= 0 && $a != $b} {
+            set share [expr {([db $level] - [db $a]) / ([db $b] - [db $a])}]
+            set low [expr {log([lindex $freqs $i])}]
+            set high [expr {log([lindex $freqs $j])}]
+            return [expr {exp($low + $share * ($high - $low))}]
+        }
+    }
+    error "measure: the response never falls to [db $level] dB on one side of the peak"
+}
+
+proc measure::bandwidth {freqs mags {drop_db 3.0}} {
+    lassign [peak $freqs $mags] centre top
+    set level [expr {$top * pow(10.0, -$drop_db / 20.0)}]
+    set index [nearest_index $freqs $centre]
+    set lower [crossing $freqs $mags $level $index -1]
+    set upper [crossing $freqs $mags $level $index 1]
+    return [list [expr {$upper - $lower}] $lower $upper $centre $top]
+}
+
+proc measure::nearest_index {values target} {
+    set best 0
+    set index 0
+    foreach value $values {
+        if {abs($value - $target) < abs([lindex $values $best] - $target)} {
+            set best $index
+        }
+        incr index
+    }
+    return $best
+}
+
+proc measure::magnitude_at {freqs mags freq} {
+    set count [llength $freqs]
+    if {$freq < [lindex $freqs 0] || $freq > [lindex $freqs end]} {
+        error "measure: $freq Hz lies outside the sweep"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set high [lindex $freqs $i]
+        if {$high >= $freq} {
+            set low [lindex $freqs [expr {$i - 1}]]
+            set share [expr {$high == $low ? 0.0 : log($freq / $low) / log($high / $low)}]
+            set a [db [lindex $mags [expr {$i - 1}]]]
+            set b [db [lindex $mags $i]]
+            return [expr {pow(10.0, ($a + $share * ($b - $a)) / 20.0)}]
+        }
+    }
+}
+
+# codes and centres
+
+proc measure::step_max_pct {centres} {
+    if {[llength $centres] < 2} {
+        error "measure: a step needs two centres or more"
+    }
+    set worst 0.0
+    foreach a [lrange $centres 0 end-1] b [lrange $centres 1 end] {
+        if {$a <= 0 || $b <= 0} {
+            error "measure: a centre frequency is not positive"
+        }
+        set step [expr {100.0 * abs($a - $b) / min($a, $b)}]
+        set worst [expr {max($worst, $step)}]
+    }
+    return $worst
+}
+
+proc measure::nearest_code {centres target} {
+    if {[llength $centres] == 0} {
+        error "measure: no centres to choose from"
+    }
+    set best {}
+    foreach {code centre} $centres {
+        if {$best eq "" || abs($centre - $target) < abs($best_centre - $target)} {
+            set best $code
+            set best_centre $centre
+        }
+    }
+    return $best
+}
+
+proc measure::reaches {low_centre high_centre target} {
+    return [expr {min($low_centre, $high_centre) <= $target && $target <= max($low_centre, $high_centre)}]
+}
+
+# waveforms
+
+proc measure::tone {times values freq start stop} {
+    if {$stop <= $start} {
+        error "measure: an empty window"
+    }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "measure: the window runs outside the record"
+    }
+    set pi [expr {acos(-1.0)}]
+    set in_phase 0.0
+    set quadrature 0.0
+    set previous {}
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        set angle [expr {2.0 * $pi * $freq * $time}]
+        set c [expr {$value * cos($angle)}]
+        set s [expr {$value * sin($angle)}]
+        if {$previous ne ""} {
+            lassign $previous t0 c0 s0
+            set in_phase [expr {$in_phase + 0.5 * ($c + $c0) * ($time - $t0)}]
+            set quadrature [expr {$quadrature + 0.5 * ($s + $s0) * ($time - $t0)}]
+        }
+        set previous [list $time $c $s]
+    }
+    if {$previous eq ""} {
+        error "measure: no sample lies in the window"
+    }
+    return [expr {2.0 / ($stop - $start) * hypot($in_phase, $quadrature)}]
+}
+
+proc measure::decay {times values kick early_end late_start} {
+    if {!($kick < $early_end && $early_end <= $late_start && $late_start < [lindex $times end])} {
+        error "measure: the decay windows are out of order"
+    }
+    set rest {}
+    foreach time $times value $values {
+        if {$time <= $kick} {
+            set rest $value
+        }
+    }
+    if {$rest eq ""} {
+        error "measure: the record starts after the kick"
+    }
+    set early 0.0
+    set late 0.0
+    foreach time $times value $values {
+        set deviation [expr {abs($value - $rest)}]
+        if {$time > $kick && $time <= $early_end} {
+            set early [expr {max($early, $deviation)}]
+        } elseif {$time >= $late_start} {
+            set late [expr {max($late, $deviation)}]
+        }
+    }
+    if {$early <= 0} {
+        error "measure: the kick moved nothing"
+    }
+    return [expr {$late / $early}]
+}
+
+proc measure::settle_time {times values target tolerance {from 0.0}} {
+    set settled {}
+    foreach time $times value $values {
+        if {$time < $from} {
+            continue
+        }
+        if {abs($value - $target) > $tolerance} {
+            set settled {}
+        } elseif {$settled eq ""} {
+            set settled $time
+        }
+    }
+    if {$settled eq ""} {
+        error "measure: the signal never settles within $tolerance of $target"
+    }
+    return $settled
+}
+
+proc measure::worst {values sense} {
+    if {[llength $values] == 0} {
+        error "measure: nothing to choose the worst of"
+    }
+    switch -- $sense {
+        min {return [tcl::mathfunc::min {*}$values]}
+        max {return [tcl::mathfunc::max {*}$values]}
+        default {error "measure: worst takes min or max, not $sense"}
+    }
+}
+
+proc measure::mean {times values start stop} {
+    set total 0.0
+    set span 0.0
+    set previous {}
+    foreach time $times value $values {
+        if {$time < $start || $time > $stop} {
+            continue
+        }
+        if {$previous ne ""} {
+            lassign $previous t0 v0
+            set total [expr {$total + 0.5 * ($value + $v0) * ($time - $t0)}]
+            set span [expr {$span + $time - $t0}]
+        }
+        set previous [list $time $value]
+    }
+    if {$span <= 0} {
+        error "measure: no span of the record lies between $start and $stop"
+    }
+    return [expr {$total / $span}]
+}
+
+# complex numbers as {real imaginary}
+
+proc measure::complex_multiply {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::complex_divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set size [expr {$br * $br + $bi * $bi}]
+    if {$size == 0} {
+        error "measure: division by a complex zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $size}] [expr {($ai * $br - $ar * $bi) / $size}]]
+}
+
+# The admittance matrix of two nodes from their impedance matrix: column k holds the node voltages for a unit
+# current into node k.
+proc measure::admittance {zaa zab zba zbb} {
+    lassign [complex_multiply $zaa $zbb] p1 q1
+    lassign [complex_multiply $zab $zba] p2 q2
+    set det [list [expr {$p1 - $p2}] [expr {$q1 - $q2}]]
+    set negative_ab [list [expr {-[lindex $zab 0]}] [expr {-[lindex $zab 1]}]]
+    set negative_ba [list [expr {-[lindex $zba 0]}] [expr {-[lindex $zba 1]}]]
+    return [list [complex_divide $zbb $det] [complex_divide $negative_ab $det] \
+        [complex_divide $negative_ba $det] [complex_divide $zaa $det]]
+}

@@ -1,0 +1,20 @@
+.subckt driver vdd vss inp inn outp outn vg_sf vb_sf
+
+* coupling
+xc1 inp gate_p cap_cmim w=62u l=62u  ; 5.8 pF, 2% loss into the gate, bottom plate on the gate
+xc2 inn gate_n cap_cmim w=62u l=62u  ; 5.8 pF, 2% loss into the gate, bottom plate on the gate
+xr1 gate_p vg_sf vss rppd w=0.5u l=38u  ; 20 kohm, corner near 1.4 MHz
+xr2 gate_n vg_sf vss rppd w=0.5u l=38u  ; 20 kohm, corner near 1.4 MHz
+xw1 gate_p vss cparasitic c=20f
+xw2 gate_n vss cparasitic c=20f
+
+* followers
+* Width is the compromise between gain at 400 MHz and an input capacitance near that of gm_in.
+xm1 vdd gate_p outp vss sg13_lv_nmos w=160u l=0.13u ng=16  ; 10u fingers as the replica in bias
+xm2 vdd gate_n outn vss sg13_lv_nmos w=160u l=0.13u ng=16  ; 10u fingers as the replica in bias
+
+* sinks
+xm3 outp vb_sf vss vss sg13_lv_nmos w=160u l=0.5u ng=32  ; 32 units, 0.8 mA
+xm4 outn vb_sf vss vss sg13_lv_nmos w=160u l=0.5u ng=32  ; 32 units, 0.8 mA
+
+.ends driver

@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and
+worked concrete cases by hand. Each fault below was shown with a failing case, and the plan was fixed before design
+started. The last column names the bench, row or pending entry that covers the fix. Rows are named as in the
+configuration ``signoff/kouri-track.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 14 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - An NRL degenerated like the pair at 0.25 mA gives about -0.56 mS a cell against a biquad damping budget near
+       0.4 mS. Held to cancel at most half, Q stays near 1.4. Left free, Q is a small difference of large terms and
+       moves 30% for a 7% shift of the NRL.
+     - blocks select_bw, hd3_reject, stable_q, stable_decay
+     - The NRL is sized by conductance (about -0.05 mS and 20 to 30 uA a cell). The rppd sense resistors of the cmfb
+       carry most of the residual conductance of each node.
+     - ``stable`` at fast_cold and slow_hot with 40 samples; ``tune`` prints g_A, g_B and Q at every corner
+   * - 2
+     - Q written as Gm/(g_A + 2 g_B) counts node B twice. The loop gives Q = sqrt(Gm^2 + g_A g_B)/(g_A + g_B), so a
+       design sized by the first form lands near Q = 6.7, above 5.85.
+     - likely misses stable_q
+     - Equations corrected and the budget set to g_A + g_B = Gm/4.5.
+     - stable_q, select_bw; ``tune`` prints q_calc from the measured admittances beside the AC Q
+   * - 3
+     - Cells with no tail have about 5 mS of common-mode transconductance a side, which closes a positive loop of
+       gain near 8 through Gm3 and Gm4. A cmfb bench that feeds one cell from a fixed vcm cannot see it.
+     - likely misses startup and stable_decay while cmfb passes
+     - A tail on each half from the bias mirror, which is also the range switch. The cmfb loop is probed inside a
+       biquad built from the leaf cells, with the other loop closed, at codes 0 and 63 in both ranges.
+     - cmfb_phase_margin, startup at every corner
+   * - 4
+     - A model that takes C(code) from the netlist misses the switch junction and device capacitance, about three
+       quarters of C(code 0), so its centre is far outside 3%.
+     - blocks model_f0
+     - C(code) is taken from the AC admittance of the biased biquad's nodes for every code and range.
+     - model_f0 (pending until the model exists); ``tune`` already prints the node capacitance c_a from the
+       admittance matrix
+   * - 5
+     - A driver gain of 0.8 is out of reach at 0.8 mA a side into 500 ohm and 2 pF a side. A wider follower loads
+       node A of the second biquad only, and the tune bench used an unloaded biquad.
+     - risk to tune_high_reach and the noise stretch row
+     - Driver gain budget 0.7, driver input capacitance made equal to that of gm_in, and the tune bench loads its
+       biquad with a gm_in as the next stage.
+     - tune rows, select_bw
+   * - 6
+     - With Gm1 = Gm/4 and a cell at the 3% linearity limit, the IIP3 is -9.1 dBm at Q = 4.5 and -13.2 dBm at
+       Q = 5.85.
+     - likely misses iip3
+     - Gm1 = Gm/6 (-7.1 dBm at Q = 5.85).
+     - iip3 (pending until the model exists)
+   * - 7
+     - The CI time left out the planted faults. A fault aimed at a stability row reruns 80 samples, so CI would take
+       33 to 65 minutes.
+     - misses the 30-minute aim
+     - The four faults are aimed at short rows (gm_linearity, iip3, lvs, logic_bench), and the model's two-tone test
+       is a bench of its own.
+     - elapsed time printed by ``.ci/run``; the faults are pending until their parts exist
+   * - 8
+     - A unit step of C(code 0)/13 gives 7.7% at typical and 8.1% at the slow corners, where MIM grows 10% and the
+       switch and device capacitance does not. The low range is worse.
+     - likely misses tune_step
+     - Unit step of C(code 0)/14.5, taken in the low range at the slow corners, so C(63)/C(0) is about 5.3.
+     - tune_step, tune_low_reach at every corner
+   * - 9
+     - At an effective overdrive of 0.157 V the ratio-2 degenerated pair moves Gm by 4.3% over +-75 mV, about 5% at
+       fast_cold and 6.5% with mobility reduction.
+     - likely misses gm_linearity
+     - Effective overdrive near 0.2 V at about 1.0 mA a cell, pair L of 0.3 um or more, ratio settled by a gmlin run
+       at fast_cold.
+     - gm_linearity at every corner
+   * - 10
+     - Unbuffered bit lines load b5 with about 2.8 pF and b0 with 0.09 pF, so a change from code 31 to 32 passes
+       through code 0 for about 10 ns, and the d_cosim bridge edge hid the skew.
+     - risk, no row times a code change
+     - An inverter driver per bit in each cap_bank, sized with the bit's weight. The flow gives each tune_ctrl output
+       the load of four bank inputs.
+     - ``main``, which loads its code through tune_ctrl with real edges; flow slack (pending until the flow exists)
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan, without simulation, added the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 14 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 11
+     - The IIP3 model takes Gm and g3 from a gm_cell sweep and never reads gm_in, so its input elements can only be
+       the nominal Gm/6. A gm_in drawn at Gm/3 doubles the gain of each biquad and lowers the real IIP3 by about
+       10 dB, while the model still prints about -7 dBm and the -10 dBm row passes.
+     - hides a miss of iip3, and the planted fault on gm_in
+     - The model bench must also extract Gm1 and its third-order coefficient from a DC sweep of gm_in at each corner
+       and range, and use them for the input elements of both biquads. The model is not built yet, so the rule stands
+       in its pending entry.
+     - pending entries ``model_gm_in_extraction`` and the iip3 row
