@@ -1,14 +1,10 @@
 source [file join [file dirname [info script]] tcl filter.tcl]
 
 # code nearest 100 MHz in the high range, the range that reset selects
-set target 100e6
 set range 1
-set code [filter::search $range $target]
-if {$code eq ""} {
-    error "main: the high range does not reach [expr {$target / 1e6}] MHz"
-}
+set code [filter::nearest_code $range 100e6 main]
 set centre [filter::centre $range $code]
-puts "high range: code $code, centre [format %.2f [expr {$centre / 1e6}]] MHz from AC"
+sim::report centre_mhz [expr {$centre / 1e6}]
 
 set logic [file join $sim::root build rtl tune_ctrl.vvp]
 if {![file readable $logic]} {

@@ -2,16 +2,8 @@ source [file join [file dirname [info script]] tcl filter.tcl]
 
 # .noise refers its input noise to one source, so the pair is driven by controlled sources from a single one
 set target 165e6
-set boltzmann 1.380649e-23
-set reference_kelvin 290.0
 set kelvin [expr {[sim::setting SIGNOFF_TEMP] + 273.15}]
-set reached 0
-foreach range [filter::ranges] {
-    set code [filter::search $range $target]
-    if {$code eq ""} {
-        continue
-    }
-    incr reached
+foreach {range code} [filter::nearest_codes $target noise] {
     set source [list "vnoise drive 0 dc 0 ac 1" "esrcp srcp 0 drive 0 0.5" "esrcn srcn 0 drive 0 -0.5" \
         "rsrcp srcp in_p 25" "rsrcn srcn in_n 25"]
     set name noise_r$range
@@ -19,14 +11,7 @@ foreach range [filter::ranges] {
         "let input_density = inoise_spectrum" "print input_density" .endc]
     set log [sim::run $name [fixture::deck [fixture::pins $range $code] $source [fixture::filter] $control] kouri_track]
     set density [sim::value $log input_density]
-
-    # the source's own 50 ohm is at the corner temperature; the figure is referred to 290 K
-    set source_noise [expr {4.0 * $boltzmann * $kelvin * 50.0}]
-    set factor [expr {1.0 + ($density * $density - $source_noise) / (4.0 * $boltzmann * $reference_kelvin * 50.0)}]
     puts "[filter::range_name $range] range: code $code (estimate from .noise)"
     sim::report input_nv [expr {$density * 1e9}]
-    sim::report nf_db [expr {10.0 * log10($factor)}]
-}
-if {!$reached} {
-    error "noise: no range reaches [expr {$target / 1e6}] MHz"
+    sim::report nf_db [measure::noise_figure_db $density 50.0 $kelvin]
 }

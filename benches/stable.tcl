@@ -1,13 +1,8 @@
 source [file join [file dirname [info script]] tcl filter.tcl]
 
-set target 165e6
 set range 1
-set code [filter::search $range $target]
-if {$code eq ""} {
-    error "stable: the high range does not reach [expr {$target / 1e6}] MHz"
-}
+set code [filter::nearest_code $range 165e6 stable]
 set result [filter::response $range $code]
-puts "high range: code $code"
 sim::report f0_mhz [expr {[dict get $result centre] / 1e6}]
 sim::report q [dict get $result q1]
 sim::report q [dict get $result q2]

@@ -181,4 +181,24 @@ test admittance-singular {a singular matrix fails} -body {
     measure::admittance {1 0} {1 0} {1 0} {1 0}
 } -returnCodes error -match glob -result {*complex zero*}
 
+# noise figure
+test noise-figure-source-only {the source's own noise alone is 0 dB} -body {
+    set density [expr {sqrt(4 * 1.380649e-23 * 290.0 * 50.0)}]
+    format %.3f [measure::noise_figure_db $density 50.0 290.0]
+} -result 0.000
+
+test noise-figure-doubled {twice the source's noise power is 3 dB} -body {
+    set density [expr {sqrt(2 * 4 * 1.380649e-23 * 290.0 * 50.0)}]
+    format %.2f [measure::noise_figure_db $density 50.0 290.0]
+} -result 3.01
+
+test noise-figure-hot-source {a hot source's own excess is taken out} -body {
+    set density [expr {sqrt(4 * 1.380649e-23 * 358.15 * 50.0 + 4 * 1.380649e-23 * 290.0 * 50.0)}]
+    format %.2f [measure::noise_figure_db $density 50.0 358.15]
+} -result 3.01
+
+test noise-figure-garbled {no density fails} -body {
+    measure::noise_figure_db 0 50.0 290.0
+} -returnCodes error -match glob -result {*positive*}
+
 cleanupTests

@@ -70,6 +70,33 @@ proc filter::search {range target} {
     return [measure::nearest_code [list $low [centre $range $low] $high [centre $range $high]] $target]
 }
 
+# {range code} for every range that reaches the target, with a note for each one that does not
+proc filter::nearest_codes {target bench} {
+    set found {}
+    foreach range [ranges] {
+        set code [search $range $target]
+        if {$code eq ""} {
+            puts "note: the [range_name $range] range does not reach [expr {$target / 1e6}] MHz"
+        } else {
+            lappend found $range $code
+        }
+    }
+    if {![llength $found]} {
+        error "$bench: no range reaches [expr {$target / 1e6}] MHz"
+    }
+    return $found
+}
+
+# the code nearest the target in one range, which must reach it
+proc filter::nearest_code {range target bench} {
+    set code [search $range $target]
+    if {$code eq ""} {
+        error "$bench: the [range_name $range] range does not reach [expr {$target / 1e6}] MHz"
+    }
+    puts "[range_name $range] range: code $code"
+    return $code
+}
+
 proc filter::ranges {} {
     return {1 0}
 }

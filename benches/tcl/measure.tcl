@@ -188,27 +188,38 @@ proc measure::tone {times values freq start stop} {
         error "measure: the window runs outside the record"
     }
     set pi [expr {acos(-1.0)}]
-    set in_phase 0.0
-    set quadrature 0.0
+    set cosines {}
+    set sines {}
+    foreach time $times value $values {
+        set angle [expr {2.0 * $pi * $freq * $time}]
+        lappend cosines [expr {$value * cos($angle)}]
+        lappend sines [expr {$value * sin($angle)}]
+    }
+    set in_phase [lindex [integrate $times $cosines $start $stop] 0]
+    set quadrature [lindex [integrate $times $sines $start $stop] 0]
+    return [expr {2.0 / ($stop - $start) * hypot($in_phase, $quadrature)}]
+}
+
+# trapezoidal integral over the samples inside the window, and the span that they cover
+proc measure::integrate {times values start stop} {
+    set total 0.0
+    set span 0.0
     set previous {}
     foreach time $times value $values {
         if {$time < $start || $time > $stop} {
             continue
         }
-        set angle [expr {2.0 * $pi * $freq * $time}]
-        set c [expr {$value * cos($angle)}]
-        set s [expr {$value * sin($angle)}]
         if {$previous ne ""} {
-            lassign $previous t0 c0 s0
-            set in_phase [expr {$in_phase + 0.5 * ($c + $c0) * ($time - $t0)}]
-            set quadrature [expr {$quadrature + 0.5 * ($s + $s0) * ($time - $t0)}]
+            lassign $previous t0 v0
+            set total [expr {$total + 0.5 * ($value + $v0) * ($time - $t0)}]
+            set span [expr {$span + $time - $t0}]
         }
-        set previous [list $time $c $s]
+        set previous [list $time $value]
     }
-    if {$previous eq ""} {
-        error "measure: no sample lies in the window"
+    if {$span <= 0} {
+        error "measure: no span of the record lies between $start and $stop"
     }
-    return [expr {2.0 / ($stop - $start) * hypot($in_phase, $quadrature)}]
+    return [list $total $span]
 }
 
 proc measure::decay {times values kick early_end late_start} {
@@ -270,23 +281,7 @@ proc measure::worst {values sense} {
 }
 
 proc measure::mean {times values start stop} {
-    set total 0.0
-    set span 0.0
-    set previous {}
-    foreach time $times value $values {
-        if {$time < $start || $time > $stop} {
-            continue
-        }
-        if {$previous ne ""} {
-            lassign $previous t0 v0
-            set total [expr {$total + 0.5 * ($value + $v0) * ($time - $t0)}]
-            set span [expr {$span + $time - $t0}]
-        }
-        set previous [list $time $value]
-    }
-    if {$span <= 0} {
-        error "measure: no span of the record lies between $start and $stop"
-    }
+    lassign [integrate $times $values $start $stop] total span
     return [expr {$total / $span}]
 }
 
@@ -318,4 +313,15 @@ proc measure::admittance {zaa zab zba zbb} {
     set negative_ba [list [expr {-[lindex $zba 0]}] [expr {-[lindex $zba 1]}]]
     return [list [complex_divide $zbb $det] [complex_divide $negative_ab $det] \
         [complex_divide $negative_ba $det] [complex_divide $zaa $det]]
+}
+
+# noise figure from the input-referred noise density of a source of the given resistance at the given temperature,
+# referred to 290 K
+proc measure::noise_figure_db {density ohms kelvin} {
+    if {$density <= 0 || $ohms <= 0 || $kelvin <= 0} {
+        error "measure: a noise figure needs a positive density, resistance and temperature"
+    }
+    set boltzmann 1.380649e-23
+    set excess [expr {$density * $density - 4.0 * $boltzmann * $kelvin * $ohms}]
+    return [expr {10.0 * log10(1.0 + $excess / (4.0 * $boltzmann * 290.0 * $ohms))}]
 }

@@ -1,0 +1,51 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches tcl filter.tcl]
+
+# a stand-in tuning law in place of the AC runs: the centre falls as the code rises
+proc filter::centre {range code} {
+    variable calls
+    incr calls
+    set top [expr {$range ? 400e6 : 200e6}]
+    return [expr {$top / (1.0 + $code / 14.5)}]
+}
+
+proc nearest_by_scan {range target} {
+    set best 0
+    for {set code 0} {$code < 64} {incr code} {
+        if {abs([filter::centre $range $code] - $target) < abs([filter::centre $range $best] - $target)} {
+            set best $code
+        }
+    }
+    return $best
+}
+
+test search-high {the bisection finds the same code as a scan of all 64} -body {
+    list [filter::search 1 165e6] [nearest_by_scan 1 165e6]
+} -result {21 21}
+
+test search-low {the same in the low range} -body {
+    list [filter::search 0 100e6] [nearest_by_scan 0 100e6]
+} -result {15 15}
+
+test search-few-runs {the bisection asks for about eight centres, not 64} -body {
+    set filter::calls 0
+    filter::search 1 123e6
+    expr {$filter::calls <= 10}
+} -result 1
+
+test search-out-of-range {a range that does not reach the target gives no code} -body {
+    list [filter::search 0 300e6] [filter::search 1 20e6]
+} -result {{} {}}
+
+test nearest-codes-none {no range reaching the target fails} -body {
+    filter::nearest_codes 1e9 select
+} -returnCodes error -match glob -result {*no range reaches*}
+
+test nearest-codes-both {165 and 100 MHz are reached by both ranges, high range first} -body {
+    list [filter::nearest_codes 165e6 select] [filter::nearest_codes 100e6 hd3]
+} -result {{1 21 0 3} {1 44 0 15}}
+
+cleanupTests
