@@ -1,12 +1,12 @@
 .subckt cmfb vdd vss outp outn vcm vcmfb vb en_b
 
 * sense, half a
-xra1 outp sense vss rppd w=1u l=28.5u  ; 7.4 kohm, most of the node residual
-xra2 outn sense vss rppd w=1u l=28.5u
+xra1 outp sense vss rppd w=1u l=32.6u  ; 8.47 kohm, most of the node residual, Q of 4.5 at 165 MHz
+xra2 outn sense vss rppd w=1u l=32.6u
 
 * sense, half b
-xrb1 outp senseb1 vss rppd w=1u l=26.8u  ; 6.96 kohm, plus the switch gives 7.4 kohm
-xrb2 outn senseb2 vss rppd w=1u l=26.8u
+xrb1 outp senseb1 vss rppd w=1u l=30.9u  ; 8.03 kohm, plus the switch gives 8.47 kohm
+xrb2 outn senseb2 vss rppd w=1u l=30.9u
 
 * half b switches
 * One switch per resistor at the sense end, where only the common mode is seen. A single switch after a

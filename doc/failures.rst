@@ -41,8 +41,10 @@ Fixed bank capacitance
 
 Q below its target
     With 0.15 mS of sense conductance per node, Q was 3.9 to 4.2 at typical against 4.5, because the Gm cell's own
-    output conductance is 0.15 mS rather than 0.1 mS. The sense resistors were lengthened to 7.4 kohm
-    (0.135 mS per node).
+    output conductance is 0.15 mS rather than 0.1 mS. A first step to 7.4 kohm sense resistors (0.135 mS per node)
+    left Q at 4.0 to 4.2 at 165 MHz and off the centre of the 3.15 to 5.85 band of stable_q, with 3.43 at slow_hot
+    against 4.99 at fast_cold over 40 samples each. The resistors are now 8.47 kohm (0.118 mS per node), which gives
+    Q of 4.2 to 4.6 at typical (select).
 
 Error lines missed by the bench scripts
     The first bench runner matched error lines with \b, which is a backspace in Tcl's regular expressions, and it
