@@ -1,7 +1,7 @@
 CONFIG := signoff/kouri-track.toml
 BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise
 
-.PHONY: all rtl typical test unit signoff clean
+.PHONY: all rtl typical crossings test unit signoff clean
 
 all: typical
 
@@ -14,6 +14,10 @@ build/rtl/tune_ctrl.vvp: rtl/tune_ctrl.sv
 # every bench once at the typical corner, with the table in build/signoff/*.sim.*/spec/table.md
 typical: rtl
 	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0
+
+# the shortest bench of each block at the crossings of the ranges, outside CI
+crossings: rtl
+	signoff sim benches/crossings.toml gmlin cmfb startup select hd3 tune --corner fast_hot_low,fast_cold_highpass,slow_hot_lowpass
 
 test: unit signoff
 

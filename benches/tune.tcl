@@ -56,6 +56,12 @@ sim::report overlap [expr {[measure::worst $low max] / [measure::worst $high min
 sim::report step_max_pct [measure::step_max_pct $high]
 sim::report step_max_pct [measure::step_max_pct $low]
 
+set lines [bench 1]
+foreach bit {5 4 3 2 1 0} level [fixture::bits 32] {
+    set lines [string map [list "vcode$bit code$bit 0 0" "vcode$bit code$bit 0 [expr {$level ? "{vdd}" : "0"}]"] $lines]
+}
+filter::operating_point $lines vcm {xbq a xbq.b} 0 {}
+
 # Residual conductance of each node: the biquad wired from its leaf cells so that node B can be driven, a unit
 # current into A and then into B, and the admittance matrix at the code's centre.
 proc open_biquad {range code} {

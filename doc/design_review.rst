@@ -35,7 +35,8 @@ configuration ``signoff/kouri-track.toml``.
      - likely misses startup and stable_decay while cmfb passes
      - A tail on each half from the bias mirror, which is also the range switch. The cmfb loop is probed inside a
        biquad built from the leaf cells, with the other loop closed, at codes 0 and 63 in both ranges.
-     - cmfb_phase_margin, startup at every corner
+     - cmfb_phase_margin, startup at every corner. The tails remove only part of the common-mode
+       transconductance, so each loop is probed with the other one closed.
    * - 4
      - A model that takes C(code) from the netlist misses the switch junction and device capacitance, about three
        quarters of C(code 0), so its centre is far outside 3%.

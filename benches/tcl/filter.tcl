@@ -105,20 +105,22 @@ proc filter::range_name {range} {
     return [expr {$range ? "high" : "low"}]
 }
 
-# Operating point at the high range and code 32: the smallest tail drain, PMOS load drop and driver sink drain.
-proc filter::headroom {} {
+# Operating point at the high range and code 32: the smallest tail drain and PMOS load drop of the Gm cells of
+# each biquad {path node_a node_b}, and the smallest driver sink drain where there is a driver.
+proc filter::operating_point {lines vcm biquads {driver 1} {parents kouri_track}} {
     set tails {}
     set loads {}
-    foreach biquad {xbq1 xbq2} {
-        foreach {cell node} {xgm1 a xgm3 b xgm4 a} {
-            set half xdut.$biquad.$cell.xa
+    foreach {path node_a node_b} $biquads {
+        foreach {cell output} [list xgm1 $node_a xgm3 $node_b xgm4 $node_a] {
+            set half $path.$cell.xa
             lappend tails "v($half.tail)"
-            set output [expr {$node eq "a" ? ($biquad eq "xbq1" ? "xdut.a1" : "xdut.a2") : "xdut.$biquad.b"}]
             lappend loads "v($half.supply) - v(${output}p)" "v($half.supply) - v(${output}n)"
         }
     }
-    set control [list .control op "let vcm_v = v(xdut.vcm)" "print vcm_v" \
-        "let sink_p = v(out_p)" "let sink_n = v(out_n)" "print sink_p sink_n"]
+    set control [list .control op "let vcm_v = v($vcm)" "print vcm_v"]
+    if {$driver} {
+        lappend control "let sink_p = v(out_p)" "let sink_n = v(out_n)" "print sink_p sink_n"
+    }
     foreach {name list} [list tail $tails load $loads] {
         set index 0
         foreach probe $list {
@@ -127,9 +129,13 @@ proc filter::headroom {} {
         }
     }
     lappend control .endc
-    set log [sim::run headroom [fixture::deck [fixture::pins 1 32] [fixture::ac_source] [fixture::filter] $control] kouri_track]
+    set log [sim::run headroom [fixture::deck $lines $control] $parents]
     sim::report vcm_v [sim::value $log vcm_v]
-    foreach {name prefix count} [list tail_vds_min_v tail [llength $tails] load_vsd_min_v load [llength $loads] sink_vds_min_v sink 0] {
+    set groups [list tail_vds_min_v tail [llength $tails] load_vsd_min_v load [llength $loads]]
+    if {$driver} {
+        lappend groups sink_vds_min_v sink 0
+    }
+    foreach {name prefix count} $groups {
         set values {}
         if {$prefix eq "sink"} {
             lappend values [sim::value $log sink_p] [sim::value $log sink_n]
@@ -139,4 +145,9 @@ proc filter::headroom {} {
         }
         sim::report $name [measure::worst $values min]
     }
+}
+
+proc filter::headroom {} {
+    operating_point [concat [fixture::pins 1 32] [fixture::ac_source] [fixture::filter]] xdut.vcm \
+        {xdut.xbq1 xdut.a1 xdut.xbq1.b xdut.xbq2 xdut.a2 xdut.xbq2.b}
 }
