@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] tcl filter.tcl]
 
 # One biquad with the bias block and a gm_in as its next stage, every code of both ranges.
-proc bench {range} {
-    set lines [fixture::pins $range 0]
+proc bench {range {code 0}} {
+    set lines [fixture::pins $range $code]
     lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"
     set lines [concat $lines [fixture::ac_source]]
     lappend lines "ccouple_p in_p inp 10p" "ccouple_n in_n inn 10p" "rbias_p inp vcm 20k" "rbias_n inn vcm 20k"
@@ -56,11 +56,7 @@ sim::report overlap [expr {[measure::worst $low max] / [measure::worst $high min
 sim::report step_max_pct [measure::step_max_pct $high]
 sim::report step_max_pct [measure::step_max_pct $low]
 
-set lines [bench 1]
-foreach bit {5 4 3 2 1 0} level [fixture::bits 32] {
-    set lines [string map [list "vcode$bit code$bit 0 0" "vcode$bit code$bit 0 [expr {$level ? "{vdd}" : "0"}]"] $lines]
-}
-filter::operating_point $lines vcm {xbq a xbq.b} 0 {}
+filter::operating_point [bench 1 32] vcm {xbq a xbq.b} 0 {}
 
 # Residual conductance of each node: the biquad wired from its leaf cells so that node B can be driven, a unit
 # current into A and then into B, and the admittance matrix at the code's centre.
