@@ -1,7 +1,8 @@
 CONFIG := signoff/kouri-track.toml
 BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl typical crossings test unit signoff clean
+.PHONY: all rtl layout typical crossings crossings-stable plates plots test unit signoff clean
 
 all: typical
 
@@ -11,25 +12,56 @@ build/rtl/tune_ctrl.vvp: rtl/tune_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
+layout: build/layout/biquad.gds
+
+build/layout/biquad.gds: layout/*.tcl
+	mkdir -p $(dir $@)
+	$(MAGIC) layout/biquad.tcl > build/layout/biquad.log 2>&1 || (tail -20 build/layout/biquad.log; exit 1)
+	test -s $@
+
 # every bench once at the typical corner, with the table in build/signoff/*.sim.*/spec/table.md
-typical: rtl
+typical: rtl layout
 	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0
 
 # the shortest bench of each block at the crossings of the ranges, outside CI
-crossings: rtl
+crossings: rtl layout
 	signoff sim benches/crossings.toml gmlin cmfb startup select hd3 tune --corner fast_hot_low,fast_cold_highpass,slow_hot_lowpass
+
+# the stability rows at two crossings, 40 samples each, outside CI
+crossings-stable: rtl layout
+	signoff sim benches/crossings.toml stable --corner fast_hot_low,fast_cold_highpass
+
+# the off plate levels of the bank under a -10 dBm tone pair at slow_cold, outside CI
+plates: rtl layout
+	signoff sim benches/plates.toml plates --corner slow_cold --samples 0
+
+# the datasheet's plots from the last sign-off run and the layout picture, outside CI
+plots: layout
+	tclsh scripts/plots.tcl build/signoff/kouri-track/spec
+	klayout -zz -r scripts/layout_png.py
 
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: rtl
-	@for config in signoff/*.toml; do \
+# both configurations side by side; each prints its own verdict
+signoff: rtl layout
+	@status=0; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/$$name.log 2>&1; echo $$? > build/$$name.status ) & \
+	done; \
+	wait; \
+	for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/$$name.log; \
+		[ "$$(cat build/$$name.status)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

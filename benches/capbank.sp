@@ -19,10 +19,17 @@ xbank vdd 0 p n b5 b4 b3 b2 b1 b0 cap_bank
 vup up 0 dc {vcm} ac 0.5
 vun un 0 dc {vcm} ac 0.5 180
 vus us 0 dc 0
-xunit 0 up un us cap_bank_unit
+vusb usb 0 dc {vdd}
+xunit vdd 0 up un us usb cap_bank_unit
 
 .control
 let vsup = @vsupply[dc]
+
+* plate levels of an off unit at code 0, and of an on unit at code 63
+op
+let plate_off_x = v(xbank.xu5a.x)
+let plate_off_y = v(xbank.xu5a.y)
+print plate_off_x plate_off_y
 let w = 2*pi*165e6
 
 * codes 0, single bits, 63
@@ -67,6 +74,7 @@ ac lin 1 165e6 165e6
 let yunit = -i(vup)
 set offplot = $curplot
 alter vus dc = vsup
+alter vusb dc = 0
 ac lin 1 165e6 165e6
 let yunit = -i(vup)
 set onplot = $curplot

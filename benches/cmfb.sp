@@ -31,6 +31,41 @@ xcmb vdd 0 bp bn vcm vcmfb_db vb_cm en_b cmfb
 xbanka vdd 0 ap an b5 b4 b3 b2 b1 b0 cap_bank
 xbankb vdd 0 bp bn b5 b4 b3 b2 b1 b0 cap_bank
 
+* estimated wire loads: the leaf cells are schematics here, so they get the loads that the drawn biquad replaces
+* with its extraction, on the same nodes
+xwap ap 0 cparasitic c=35f
+xwan an 0 cparasitic c=35f
+xwbp bp 0 cparasitic c=30f
+xwbn bn 0 cparasitic c=30f
+xwfa vcmfb_ga 0 cparasitic c=8f
+xwfb vcmfb_gb 0 cparasitic c=8f
+xwca vcmfb_da 0 cparasitic c=20f
+xwcb vcmfb_db 0 cparasitic c=20f
+xwsa xcma.sense 0 cparasitic c=10f
+xwsb xcmb.sense 0 cparasitic c=10f
+xwt1a xgm1.xa.tail 0 cparasitic c=2f
+xwt1b xgm1.xb.tail 0 cparasitic c=2f
+xwt3a xgm3.xa.tail 0 cparasitic c=5f
+xwt3b xgm3.xb.tail 0 cparasitic c=5f
+xwt4a xgm4.xa.tail 0 cparasitic c=5f
+xwt4b xgm4.xb.tail 0 cparasitic c=5f
+xwbap ap 0 cparasitic c=50f
+xwban an 0 cparasitic c=50f
+xwbbp bp 0 cparasitic c=50f
+xwbbn bn 0 cparasitic c=50f
+xwa5 xbanka.s5 0 cparasitic c=40f
+xwa4 xbanka.s4 0 cparasitic c=30f
+xwa3 xbanka.s3 0 cparasitic c=20f
+xwa2 xbanka.s2 0 cparasitic c=15f
+xwa1 xbanka.s1 0 cparasitic c=10f
+xwa0 xbanka.s0 0 cparasitic c=10f
+xwb5 xbankb.s5 0 cparasitic c=40f
+xwb4 xbankb.s4 0 cparasitic c=30f
+xwb3 xbankb.s3 0 cparasitic c=20f
+xwb2 xbankb.s2 0 cparasitic c=15f
+xwb1 xbankb.s1 0 cparasitic c=10f
+xwb0 xbankb.s0 0 cparasitic c=10f
+
 * next stage on node a, its outputs held at vcm
 xnext vdd 0 ap an qp qn vb_p vb_n vb_p en_b gm_in
 vqp qp cm dc 0

@@ -11,3 +11,4 @@ foreach {range code} [filter::nearest_codes 100e6 hd3] {
     sim::report rej3_db [expr {[measure::db [dict get $result gain]] - [measure::db $third]}]
 }
 filter::headroom
+sim::stop

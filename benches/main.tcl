@@ -1,10 +1,22 @@
 source [file join [file dirname [info script]] tcl filter.tcl]
 
+# tone level in dBm, -25 unless given; a louder run also prints the plate levels of an off bank unit
+set level [expr {$argc ? [lindex $argv 0] : -25.0}]
+set plates [expr {$level > -25.0}]
+
 # code nearest 100 MHz in the high range, the range that reset selects
 set range 1
 set code [filter::nearest_code $range 100e6 main]
+
+# Only the lone unit of bit 0 keeps its plate names through extraction, so the plate run clears that bit.
+if {$plates && $code % 2} {
+    incr code -1
+    puts "plate run: code $code, so that bit 0 is off"
+}
 set centre [filter::centre $range $code]
 sim::report centre_mhz [expr {$centre / 1e6}]
+filter::headroom
+sim::stop
 
 set logic [file join $sim::root build rtl tune_ctrl.vvp]
 if {![file readable $logic]} {
@@ -35,8 +47,8 @@ foreach pin {range code5 code4 code3 code2 code1 code0} {
     lappend bridge "rdrive_$pin ${pin}_x $wire 300"
 }
 
-# two tones of -25 dBm each at the centre and three times it, equal at the source
-set amplitude [expr {[fixture::open_circuit_peak -25.0] / 2.0}]
+# two tones of equal level at the centre and three times it, equal at the source
+set amplitude [expr {[fixture::open_circuit_peak $level] / 2.0}]
 set third [expr {3.0 * $centre}]
 set positive "sin(0 $amplitude $centre 0 0 0)"
 set negative "sin(0 -$amplitude $centre 0 0 0)"
@@ -44,11 +56,13 @@ set tones [fixture::source $positive $negative]
 lappend tones "vthird_p srcp_x 0 sin(0 $amplitude $third 0 0 0)" "vthird_n srcn_x 0 sin(0 -$amplitude $third 0 0 0)"
 set tones [string map {"vsrcp srcp 0" "vsrcp srcp srcp_x" "vsrcn srcn 0" "vsrcn srcn srcn_x"} $tones]
 
-# the window holds whole periods of the centre tone, so of its third harmonic too
-set settle 300e-9
-set periods [expr {round(200e-9 * $centre)}]
+# The code loads at 25 ns and the filter's envelope settles with a time constant near 10 ns, so the window starts
+# at 120 ns. It holds whole periods of the centre tone, so of its third harmonic too, and 24 steps a period of
+# the third harmonic keep its level within a few percent.
+set settle 120e-9
+set periods [expr {max(8, round(80e-9 * $centre))}]
 set stop [expr {$settle + $periods / $centre}]
-set step [expr {1.0 / ($third * 40.0)}]
+set step [expr {1.0 / ($third * 24.0)}]
 set control [list .control "set wr_singlescale" "tran $step [expr {$stop + 2e-9}] 0 $step" \
     "let vout = v(out_p) - v(out_n)" "wrdata tones.txt vout"]
 set before 15e-9
@@ -56,8 +70,24 @@ set after [expr {$stop - 1e-9}]
 foreach pin {range_hi code5 code4 code3 code2 code1 code0} {
     lappend control "meas tran ${pin}_before find v($pin) at=$before" "meas tran ${pin}_after find v($pin) at=$after"
 }
+set plate_nodes {}
+if {$plates} {
+    foreach biquad {xbq1 xbq2} {
+        foreach bank {xbank_a xbank_b} {
+            foreach plate {x y} {
+                lappend plate_nodes [filter::inner xdut.$biquad $bank.xu0.$plate]
+            }
+        }
+    }
+    set index 0
+    foreach node $plate_nodes {
+        lappend control "meas tran plate_$index min v($node) from=$settle to=$stop"
+        incr index
+    }
+    lappend control "meas tran bit0_level max v([filter::inner xdut.xbq2 xbank_a.s0]) from=$settle to=$stop"
+}
 lappend control .endc
-set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] $control] kouri_track]
+set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] [fixture::solver] $control] kouri_track]
 
 # the pins hold the reset state before the load and the loaded code after it
 foreach {when levels} [list before [concat 1 [fixture::bits 32]] after [concat $range [fixture::bits $code]]] {
@@ -77,4 +107,14 @@ set unwanted [measure::tone $times $values $third $settle $stop]
 sim::report wanted_mv [expr {$wanted * 1e3}]
 sim::report third_mv [expr {$unwanted * 1e3}]
 sim::report rej3_db [expr {[measure::db $wanted] - [measure::db $unwanted]}]
-filter::headroom
+
+# lowest plate of the off units, and the largest gate-source voltage that leaves their switches
+if {$plates} {
+    set lowest {}
+    for {set index 0} {$index < [llength $plate_nodes]} {incr index} {
+        lappend lowest [sim::value $log plate_$index]
+    }
+    set lowest [measure::worst $lowest min]
+    sim::report plate_min_v $lowest
+    sim::report switch_vgs_max_v [expr {[sim::value $log bit0_level] - $lowest}]
+}

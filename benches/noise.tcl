@@ -3,7 +3,9 @@ source [file join [file dirname [info script]] tcl filter.tcl]
 # .noise refers its input noise to one source, so the pair is driven by controlled sources from a single one
 set target 165e6
 set kelvin [expr {[sim::setting SIGNOFF_TEMP] + 273.15}]
-foreach {range code} [filter::nearest_codes $target noise] {
+set codes [filter::nearest_codes $target noise]
+sim::stop
+foreach {range code} $codes {
     set source [list "vnoise drive 0 dc 0 ac 1" "esrcp srcp 0 drive 0 0.5" "esrcn srcn 0 drive 0 -0.5" \
         "rsrcp srcp in_p 25" "rsrcn srcn in_n 25"]
     set name noise_r$range

@@ -10,3 +10,4 @@ foreach {range code} [filter::nearest_codes 165e6 select] {
     sim::report bw_mhz [expr {[dict get $result bw] / 1e6}]
 }
 filter::headroom
+sim::stop

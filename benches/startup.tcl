@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] tcl filter.tcl]
 # at the end of the ramp breaks the symmetry.
 set vdd [sim::setting SIGNOFF_VDD]
 set ramp 1e-6
-set stop 5e-6
+# the record runs 0.5 us past the 2 us that the row allows, so a latch never settles inside it
+set stop 3.5e-6
 set range 1
 set code 32
 set pins [fixture::pins $range $code]
@@ -18,10 +19,10 @@ foreach {label node} $nodes {
     lappend control "let ${label}_cm = (v(${node}p) + v(${node}n)) / 2 - v(xdut.vcm)" "let ${label}_dm = v(${node}p) - v(${node}n)"
     lappend vectors ${label}_cm ${label}_dm
 }
-lappend control "let supply = -i(vdd)" "wrdata startup.txt $vectors supply" .endc
-sim::run startup [fixture::deck $pins [fixture::source "pulse(0 0.1 $ramp 1n 1n 10n 1)" "pulse(0 -0.1 $ramp 1n 1n 10n 1)"] [fixture::filter] $control] kouri_track
+lappend control "wrdata startup.txt $vectors" .endc
+sim::run startup [fixture::deck $pins [fixture::source "pulse(0 0.1 $ramp 1n 1n 10n 1)" "pulse(0 -0.1 $ramp 1n 1n 10n 1)"] [fixture::filter 0] [fixture::solver] $control] kouri_track
 
-set rows [sim::table startup.txt [expr {[llength $vectors] + 2}]]
+set rows [sim::table startup.txt [expr {[llength $vectors] + 1}]]
 set times [measure::column $rows 0]
 set settled $ramp
 set column 1
@@ -31,7 +32,5 @@ foreach vector $vectors {
     incr column
 }
 sim::report settle_us [expr {($settled - $ramp) * 1e6}]
-
-# mean supply current over the last microsecond
-sim::report idd_ma [expr {[measure::mean $times [measure::column $rows $column] [expr {$stop - 1e-6}] $stop] * 1e3}]
 filter::headroom
+sim::stop

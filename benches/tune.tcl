@@ -9,28 +9,27 @@ proc bench {range {code 0}} {
     lappend lines "xbq vdd 0 inp inn ap an vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad"
     # the next stage's outputs are held at vcm, so only its input loads node A
     lappend lines "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1"
-    return $lines
+    return [concat $lines [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} {xbq.vcmfb_a xbq.vcmfb_b}]]
 }
 
-proc code_lines {code vdd} {
-    set lines {}
-    foreach bit {5 4 3 2 1 0} level [fixture::bits $code] {
-        lappend lines "alter vcode$bit dc=[expr {$level * $vdd}]"
-    }
-    return $lines
+# 'high' runs the high range alone, for the drawn biquad's own configuration
+set ranges [filter::ranges]
+if {[lindex $argv 0] eq "high"} {
+    set ranges 1
 }
 
-set vdd [sim::setting SIGNOFF_VDD]
+# each range's sweep holds its centres and -3 dB points at every corner with a margin
+set sweeps {1 "30meg 700meg" 0 "15meg 400meg"}
 set centres [dict create]
 set qualities [dict create]
-foreach range [filter::ranges] {
+foreach range $ranges {
     set control [list .control "set wr_singlescale"]
     for {set code 0} {$code < 64} {incr code} {
-        lappend control {*}[code_lines $code $vdd] "ac dec 200 20meg 3g" \
+        lappend control {*}[fixture::alters $range $code] "ac dec 50 [dict get $sweeps $range]" \
             "let h = mag(v(ap) - v(an))" "wrdata tune_r${range}_c$code.txt h" "destroy all"
     }
     lappend control .endc
-    sim::run tune_r$range [fixture::deck [bench $range] $control]
+    sim::run tune_r$range [fixture::deck [bench $range] [fixture::solver] $control] {bias gm_in}
     set list {}
     for {set code 0} {$code < 64} {incr code} {
         set rows [sim::table tune_r${range}_c$code.txt 2]
@@ -41,22 +40,25 @@ foreach range [filter::ranges] {
     dict set centres $range $list
 }
 
-set high [dict get $centres 1]
-set low [dict get $centres 0]
-foreach range [filter::ranges] {
+foreach range $ranges {
     set name [filter::range_name $range]
     foreach code {0 63} {
         sim::report f0_${name}_c${code}_mhz [expr {[lindex [dict get $centres $range] $code] / 1e6}]
         sim::report q_${name}_c$code [dict get $qualities $range $code]
     }
 }
-sim::report f_low_min_mhz [expr {[measure::worst $low min] / 1e6}]
+set high [dict get $centres 1]
 sim::report f_high_max_mhz [expr {[measure::worst $high max] / 1e6}]
-sim::report overlap [expr {[measure::worst $low max] / [measure::worst $high min]}]
 sim::report step_max_pct [measure::step_max_pct $high]
+if {[llength $ranges] == 1} {
+    exit 0
+}
+set low [dict get $centres 0]
+sim::report f_low_min_mhz [expr {[measure::worst $low min] / 1e6}]
+sim::report overlap [expr {[measure::worst $low max] / [measure::worst $high min]}]
 sim::report step_max_pct [measure::step_max_pct $low]
 
-filter::operating_point [bench 1 32] vcm {xbq a xbq.b} 0 {}
+filter::operating_point [bench 1 32] vcm {xbq a xbq.b} 0 {bias gm_in}
 
 # Residual conductance of each node: the biquad wired from its leaf cells so that node B can be driven, a unit
 # current into A and then into B, and the admittance matrix at the code's centre.
@@ -74,6 +76,29 @@ proc open_biquad {range code} {
         "xbank_b vdd 0 bp bn code5 code4 code3 code2 code1 code0 cap_bank" \
         "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
         "itest_a an ap dc 0 ac 1" "itest_b bn bp dc 0 ac 0"
+    return [concat $lines [wire_loads] [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an bp bn} {vcmfb_a vcmfb_b}]]
+}
+
+# The leaf cells are schematics, so they carry the estimated wire loads that the drawn biquad replaces with its
+# extraction: the biquad's own and each cell's, on the same nodes.
+proc wire_loads {} {
+    set loads {
+        ap 15f an 15f bp 15f bn 15f vcmfb_a 8f vcmfb_b 8f
+        ap 5f an 5f xgm1.xa.tail 2f xgm1.xb.tail 2f xnext.xa.tail 2f xnext.xb.tail 2f
+        bp 15f bn 15f xgm3.xa.tail 5f xgm3.xb.tail 5f
+        ap 15f an 15f xgm4.xa.tail 5f xgm4.xb.tail 5f
+        xcm_a.sense 10f vcmfb_a 20f xcm_b.sense 10f vcmfb_b 20f
+    }
+    foreach bank {xbank_a xbank_b} {
+        set node [expr {$bank eq "xbank_a" ? "a" : "b"}]
+        lappend loads ${node}p 50f ${node}n 50f $bank.s5 40f $bank.s4 30f $bank.s3 20f $bank.s2 15f $bank.s1 10f $bank.s0 10f
+    }
+    set lines {}
+    set index 0
+    foreach {node value} $loads {
+        lappend lines "xwire$index $node 0 cparasitic c=$value"
+        incr index
+    }
     return $lines
 }
 
@@ -89,7 +114,7 @@ foreach range [filter::ranges] {
                 "wrdata open_$column.txt va_re va_im vb_re vb_im" "destroy all"
         }
         lappend control .endc
-        sim::run open_r${range}_c$code [fixture::deck [open_biquad $range $code] $control]
+        sim::run open_r${range}_c$code [fixture::deck [open_biquad $range $code] $control] {bias gm_in gm_cell cmfb cap_bank}
         set first [lindex [sim::table open_a.txt 5] 0]
         set second [lindex [sim::table open_b.txt 5] 0]
         lassign [measure::admittance [lrange $first 1 2] [lrange $second 1 2] [lrange $first 3 4] [lrange $second 3 4]] yaa yab yba ybb

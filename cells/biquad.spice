@@ -13,12 +13,4 @@ xcm_b vdd vss bp bn vcm vcmfb_b vb_cm en_b cmfb
 * tuning
 xbank_a vdd vss outp outn b5 b4 b3 b2 b1 b0 cap_bank
 xbank_b vdd vss bp bn b5 b4 b3 b2 b1 b0 cap_bank
-
-* estimated wire loads until the layout exists
-xwap outp vss cparasitic c=15f
-xwan outn vss cparasitic c=15f
-xwbp bp vss cparasitic c=15f
-xwbn bn vss cparasitic c=15f
-xwfa vcmfb_a vss cparasitic c=8f
-xwfb vcmfb_b vss cparasitic c=8f
 .ends biquad

@@ -7,10 +7,6 @@ xinv_n en_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; logic only
 * half a goes through the same switches, tied on, so that both halves match
 xa vdd vss inp inn outp outn vcmfb vb_n vb_p vdd vss gm_in_half
 xb vdd vss inp inn outp outn vcmfb vb_n vb_p en_b en_n gm_in_half
-
-* wire loads
-xwire_outp outp vss cparasitic c=5f
-xwire_outn outn vss cparasitic c=5f
 .ends gm_in
 
 .subckt gm_in_half vdd vss inp inn outp outn vcmfb vb_n vb_p enable disable
@@ -24,29 +20,26 @@ xsw_n3 gate_n disable vss vss sg13_lv_nmos w=1u l=0.13u  ; pulls the tails off
 xsw_load supply disable vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2  ; same drop as in gm_cell
 
 * input pair
-xpair_p outn inp source_p vss sg13_lv_nmos w=8.33u l=0.3u ng=5  ; a sixth of gm_cell
-xpair_n outp inn source_n vss sg13_lv_nmos w=8.33u l=0.3u ng=5  ; a sixth of gm_cell
+xpair_p outn inp source_p vss sg13_lv_nmos w=10u l=0.3u ng=4  ; a sixth of gm_cell
+xpair_n outp inn source_n vss sg13_lv_nmos w=10u l=0.3u ng=4  ; a sixth of gm_cell
 
 * dynamic degeneration, one device of each pair per input
-xdeg_1 source_p inp tail vss sg13_lv_nmos w=6.67u l=0.3u ng=4  ; pair over triode 1.25
-xdeg_2 source_p inn tail vss sg13_lv_nmos w=6.67u l=0.3u ng=4  ; pair over triode 1.25
-xdeg_3 source_n inn tail vss sg13_lv_nmos w=6.67u l=0.3u ng=4  ; pair over triode 1.25
-xdeg_4 source_n inp tail vss sg13_lv_nmos w=6.67u l=0.3u ng=4  ; pair over triode 1.25
+xdeg_1 source_p inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4  ; pair over triode 1.25
+xdeg_2 source_p inn tail vss sg13_lv_nmos w=8u l=0.3u ng=4  ; pair over triode 1.25
+xdeg_3 source_n inn tail vss sg13_lv_nmos w=8u l=0.3u ng=4  ; pair over triode 1.25
+xdeg_4 source_n inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4  ; pair over triode 1.25
 
 * tail
-xtail tail gate_n vss vss sg13_lv_nmos w=19.2u l=0.5u ng=4  ; trimmed so that Gm1 is Gm/6
+xtail tail gate_n vss vss sg13_lv_nmos w=23.04u l=0.5u ng=4  ; trimmed so that Gm1 is Gm/6
 
 * loads
-xload_fp outp vb_p supply vdd sg13_lv_pmos w=6.67u l=0.5u ng=1  ; two thirds of a unit
-xload_fn outn vb_p supply vdd sg13_lv_pmos w=6.67u l=0.5u ng=1  ; two thirds of a unit
-xload_cp outp vcmfb supply vdd sg13_lv_pmos w=10u l=0.5u ng=1  ; cmfb share, one unit
-xload_cn outn vcmfb supply vdd sg13_lv_pmos w=10u l=0.5u ng=1  ; cmfb share, one unit
+xload_fp outp vb_p supply vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; a sixth of gm_cell
+xload_fn outn vb_p supply vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; a sixth of gm_cell
+xload_cp outp vcmfb supply vdd sg13_lv_pmos w=12u l=0.5u ng=2  ; cmfb share, a sixth of gm_cell
+xload_cn outn vcmfb supply vdd sg13_lv_pmos w=12u l=0.5u ng=2  ; cmfb share, a sixth of gm_cell
 
 * negative-resistance load
-xnrl_p outn outp nrl_tail vss sg13_lv_nmos w=0.5u l=3u  ; a sixth of gm_cell
-xnrl_n outp outn nrl_tail vss sg13_lv_nmos w=0.5u l=3u  ; a sixth of gm_cell
-xnrl_tail nrl_tail gate_n vss vss sg13_lv_nmos w=1u l=2u  ; a sixth of gm_cell
-
-* wire loads
-xwire_tail tail vss cparasitic c=2f
+xnrl_p outn outp nrl_tail vss sg13_lv_nmos w=0.6u l=3u  ; a sixth of gm_cell
+xnrl_n outp outn nrl_tail vss sg13_lv_nmos w=0.6u l=3u  ; a sixth of gm_cell
+xnrl_tail nrl_tail gate_n vss vss sg13_lv_nmos w=1.2u l=2u  ; a sixth of gm_cell
 .ends gm_in_half

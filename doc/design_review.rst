@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and
-worked concrete cases by hand. Each fault below was shown with a failing case, and the plan was fixed before design
+worked concrete cases from the plan and the specification, without simulation. Each fault below was shown with a failing case, and the plan was fixed before design
 started. The last column names the bench, row or pending entry that covers the fix. Rows are named as in the
 configuration ``signoff/kouri-track.toml``.
 
@@ -108,3 +108,63 @@ A second reading of the plan, without simulation, added the case below.
        and range, and use them for the input elements of both biquads. The model is not built yet, so the rule stands
        in its pending entry.
      - pending entries ``model_gm_in_extraction`` and the iip3 row
+
+Cases from the review of the first circuit
+------------------------------------------
+
+The first circuit and the plan for its layout and model were read together. The cases were reasoned from the
+netlists, the plan and the specification, without simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 14 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - With a bank bit low, the plates x and y of its units had no DC path. The off switch rested at a gate-source
+       voltage of zero with unbiased junctions, and a large swing on the node could turn it partly on.
+     - risk to hd3_reject and IIP3 at large input
+     - Each plate has a PMOS diode to the inverted bit line. With the bit low it holds the plate about a
+       threshold below the supply, so the switch sees a negative gate-source voltage and its junctions are
+       reverse-biased. With the bit high the diode is off and the pull-downs hold the plates, so the on state is
+       unchanged, and no resistor sits on the node.
+     - ``capbank`` prints the off plate level; ``hd3``; the plate run of ``main`` at -10 dBm a tone at slow_cold
+       (``make plates``), recorded in the design failures
+   * - 13
+     - CI took 1709 s on an 8-core clean clone before the layout, the model and the faults. ``stable`` recorded
+       1000 ns for a ring that decays in about 10 ns, and ``power`` repeated the 5 us start-up transient.
+     - misses the 30-minute aim
+     - ``stable`` records 250 ns with its late window from 180 ns after the kick. ``power`` runs its own 200 ns
+       transient from the operating point. The two configurations run side by side.
+     - elapsed time printed by ``.ci/run``
+   * - 14
+     - Recovering the high reach after extraction by cutting the cmfb compensation capacitors brings back the
+       common-mode coupling through Gm3 and Gm4 at slow_cold, which only a schematic bench would show.
+     - design weakened
+     - The reach is recovered from the layout's wiring and the bank's plate parasitics first, then from Gm at the
+       same Q. The compensation is left as drawn.
+     - tune rows on the extracted biquad; cmfb_phase_margin
+   * - 15
+     - Removing the estimated wire loads inside the drawn biquad would leave the benches built from its leaf cells
+       (the cmfb probe and the open biquad of ``tune``) with no wire loads, so the phase margin reads high.
+     - hides a cmfb_phase_margin miss
+     - Those benches add the same estimated loads at bench level, on the same nodes.
+     - cmfb_phase_margin; ``tune`` g_A, g_B and q_calc
+   * - 16
+     - A circuit fault planted in a cell drawn inside the biquad changes only its schematic, so LVS fails and the run
+       stops before the row moves. A gm_in at a third of gm_cell may land near -10 dBm at the best corner.
+     - faults not a sure catch
+     - A fault in a drawn block patches its schematic and the layout script together. Each circuit fault is chosen
+       after the healthy figure is known and lands well past its limit at every corner.
+     - the gm_linearity fault (triode devices at the minimum length); the iip3 fault waits for the model
+       (pending ``fault_gm_in_third``)
+   * - 17
+     - Only stretch rows and rows shown out of reach were to stay in the pending list, so the project's own listed
+       cases (the crossing Q spread, the driver budget) could only be closed by deleting them.
+     - a listed miss would be dropped
+     - The project's own listed cases stay in the pending list, each with the figures of its latest run.
+     - ``signoff/pending`` as printed by CI

@@ -55,3 +55,56 @@ Start-up bench with a symmetric circuit
     A perfectly symmetric schematic cannot show a differential latch, and the first start-up bench settled before
     the end of the ramp every time. The bench now kicks the input differentially by 200 mV at the end of the ramp,
     so the figure includes the recovery from that kick.
+
+Floating plates of an off bank unit
+    With a bit low, the plates x and y of its units had no DC path, so the off switch rested at a gate-source voltage
+    of zero with unbiased junctions, and a large swing on the node could turn it partly on. Each plate now has a
+    PMOS diode from the inverted bit line, which holds it near the supply while the bit is low, since only leakage
+    loads it, and is off while the bit is high. The capbank bench (schematic, typical, 1.2 V) gives an off plate at
+    1.08 V, and the reverse bias cut the off capacitance of a unit from 3.16 to 2.89 fF. The plate run of ``main`` at -10 dBm a tone (``make plates``, slow_cold, extracted)
+    is recorded under Results in the README.
+
+Devices under the bank's plates
+    The first drawn bank placed its switches, taps and bit lines under the Metal5 bottom plates. Each plate then
+    carried about 9 fF of wiring, which sits in series with the 115 fF MIM of an off unit and so adds to the
+    capacitance of every off unit. The extracted bank had 483 fF at code 0 against 182 fF for the schematic
+    (capbank bench on the extracted bank, typical), and the drawn biquad's highest centre fell to 272 MHz at
+    typical (tune, extracted). The bank was redrawn with nothing below a bottom plate, plates 2 um apart and the
+    devices in channels beside them, which gave 303 fF. One plate still extracts about 1.8 fF to the substrate,
+    so the extracted bank cannot reach the schematic's figure.
+
+Integrator wiring in the Gm cells
+    The first drawn gm_cell had about 64 fF of wiring on each of outp, outn, inp and inn, mostly in wide Metal1 and
+    Metal2 columns and in tracks beside the rails. Single tracks on higher metal and grouped devices took it to
+    39 to 45 fF (gm_in 19 to 21 fF), from the extraction of each cell.
+
+High reach after extraction
+    With both redraws the extracted biquad reached only 281.0 MHz at slow_hot (tune, drawn biquad's
+    configuration). The cmfb compensation was left alone. Gm was raised instead at the same Q: the pair, triode,
+    tail, load and NRL devices of gm_cell and gm_in were widened by 1.2 through their finger width, and the cmfb
+    sense resistors were shortened by the same factor. The tail's 6 um fingers carry more than 1.2 times the current of 5 um units in this kit, so
+    Gm rose by 25% (gmlin, schematic, typical: 2.02 to 2.54 mS) and the reach went to 319.7 MHz at slow_hot.
+
+Low reach after the Gm increase
+    With 25% more Gm the low range ended at 58.1 MHz at fast_cold (tune, extracted), above the 50 MHz row. The
+    unit MIM was raised from 115 fF to 143 fF, which lengthens both ranges at the cost of a larger step between
+    codes.
+
+A layout variable shared by two scripts
+    The top-level script set a variable named gap in the layout namespace, which the Gm-cell script also reads as
+    its device spacing. The Gm cells were drawn with the wrong spacing and KLayout reported 204 Metal3 spacing
+    errors inside them. The top-level variable is now block_gap.
+
+Bench run time on the extracted filter
+    Every ngspice run of the whole filter spends about 13 s expanding the kit's statistical models and about 10 s
+    on an operating point that only gmin stepping finds. With eight or more runs for each code search, a stable
+    sample took over five minutes. The benches now keep one ngspice open for a search and its measurements, start
+    the search from a guess that is linear in 1/f, skip the direct operating-point attempt and use KLU, and record
+    only what the rows need (stable 105 ns, main 150 ns of settling and a 100 ns window, startup 3.5 us).
+
+Common-mode loop margin at a crossing
+    After the Gm increase, the cmfb loop kept 70.9 deg at the sign-off corners but only 37.0 deg at ss, 1.08 V,
+    85 C with low passives, high range, code 0 (``make crossings``, cmfb bench, schematic leaf cells). A larger rc
+    moved it by 2 deg, more tail current made it worse (23 deg), and less tail current through the bias alone did
+    not help (36.9 deg). Tails and mirror of one unit each, in the same four fingers, gave 51.4 deg there and 77 deg
+    or more at the sign-off corners, so the capacitance of the three-unit mirror on vcmfb had set the margin.

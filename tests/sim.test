@@ -36,6 +36,41 @@ test run-no-corner {no run folder fails} -body {
     set message
 } -match glob -result {*SIGNOFF_DIR is not set*}
 
+test session-divider {an open ngspice answers two analyses, with a change between them} -body {
+    sim::start session "v1 a 0 dc 2\nr1 a b 1k\nr2 b 0 3k"
+    set first [sim::value [sim::send {op "let vb = v(b)" "print vb"}] vb]
+    set second [sim::value [sim::send {"alter r1 3k" op "let vb = v(b)" "print vb"}] vb]
+    sim::stop
+    list [format %.3f $first] [format %.3f $second] [sim::running]
+} -result {1.500 1.000 0}
+
+test session-error {an error line from the open ngspice fails and closes it} -body {
+    sim::start session "v1 a 0 dc 2\nr1 a 0 1k"
+    set failed [catch {sim::send {op "print v(nothing)"}} message]
+    list $failed [sim::running] [string match *ngspice* $message]
+} -result {1 0 1}
+
+test session-closed {commands with no open ngspice fail} -body {
+    sim::send {op}
+} -returnCodes error -match glob -result {*no ngspice is open*}
+
+test nodeset-lines {bias nodes take their own levels, integrators vcm, cmfb outputs vb_p, outputs the follower} -body {
+    set levels [dict create vcm 0.6 vb_n 0.38 vb_p 0.67 vb_cm 0.39 vb_sf 0.4 vg_sf 0.76 follower 0.3]
+    fixture::nodeset_lines $levels x. {ap} {x.vcmfb_a} {out_p}
+} -result {{.nodeset v(x.vcm)=0.6000} {.nodeset v(x.vb_n)=0.3800} {.nodeset v(x.vb_p)=0.6700} {.nodeset v(x.vb_cm)=0.3900} {.nodeset v(x.vb_sf)=0.4000} {.nodeset v(x.vg_sf)=0.7600} {.nodeset v(ap)=0.6000} {.nodeset v(x.vcmfb_a)=0.6700} {.nodeset v(out_p)=0.3000}}
+
+test nodeset-missing {levels without vb_p fail} -body {
+    fixture::nodeset_lines [dict create vcm 0.6 vb_n 0.38 vb_cm 0.39 vb_sf 0.4 vg_sf 0.76 follower 0.3] "" {} {}
+} -returnCodes error -match glob -result {*vb_p*}
+
+test subcircuits-known {the subcircuits a netlist defines, in lower case} -body {
+    sim::subcircuits [file join $here cases biquad_schematic.spice]
+} -result {gm_in biquad}
+
+test subcircuits-missing {a missing netlist fails} -body {
+    sim::subcircuits [file join $here cases nothing.spice]
+} -returnCodes error -match glob -result {*no netlist*}
+
 test values-known {name = value lines, in lower case, with other lines passed over} -body {
     set found [sim::values "f0_MHz = 1.5e2\nnoise here\nq = 4.5 at= 3\nv(a) = 1.0e+00,0.0e+00"]
     list [dict get $found f0_mhz] [dict get $found q] [dict exists $found v]

@@ -6,7 +6,17 @@ source [file join [file dirname [info script]] fixture.tcl]
 
 namespace eval filter {
     variable cache [dict create]
-    variable sweep "ac dec 200 20meg 2g"
+    # 50 points a decade keep the centre within 0.1% and Q within 0.3% of a 200-point sweep, at a quarter of the time
+    variable sweep "ac dec 50 20meg 2g"
+}
+
+# An ngspice with the whole filter, kept open for the code searches and the sweeps. The sources default to the
+# AC source; a bench that also runs a transient gives sources with both parts.
+proc filter::start {{sources {}}} {
+    if {![llength $sources]} {
+        set sources [fixture::ac_source]
+    }
+    sim::start filter [fixture::deck [fixture::pins 1 0] $sources [fixture::filter] [fixture::solver]] kouri_track
 }
 
 # Whole-filter AC at one range and code. Columns: frequency, then |out|, |node A1|, |node A2| against the
@@ -18,13 +28,15 @@ proc filter::response {range code} {
     if {[dict exists $cache $key]} {
         return [dict get $cache $key]
     }
+    if {![sim::running]} {
+        start
+    }
     set name ac_r${range}_c$code
-    set control [list .control "set wr_singlescale" $sweep \
+    sim::send [concat [fixture::alters $range $code] [list "set wr_singlescale" $sweep \
         "let hout = mag(v(out_p) - v(out_n))" \
         "let ha1 = mag(v(xdut.a1p) - v(xdut.a1n))" \
         "let ha2 = mag(v(xdut.a2p) - v(xdut.a2n))" \
-        "wrdata $name.txt hout ha1 ha2" .endc]
-    sim::run $name [fixture::deck [fixture::pins $range $code] [fixture::ac_source] [fixture::filter] $control] kouri_track
+        "wrdata $name.txt hout ha1 ha2" "destroy all"]]
     set rows [sim::table $name.txt 4]
     set freqs [measure::column $rows 0]
     set out [measure::column $rows 1]
@@ -50,23 +62,23 @@ proc filter::centre {range code} {
 }
 
 # The code whose centre is nearest the target, or "" where the range does not reach it. The centre falls as the
-# code rises, so a bisection between the range's ends finds it.
+# code rises and 1/f is close to linear in the code, as the capacitance is, so the search starts from that guess
+# and walks to the pair of codes that brackets the target.
 proc filter::search {range target} {
     set top [centre $range 0]
     set bottom [centre $range 63]
     if {![measure::reaches $top $bottom $target]} {
         return ""
     }
-    set low 0
-    set high 63
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[centre $range $middle] > $target} {
-            set low $middle
-        } else {
-            set high $middle
-        }
+    set guess [expr {63.0 * (1.0 / $target - 1.0 / $top) / (1.0 / $bottom - 1.0 / $top)}]
+    set low [expr {min(62, max(0, int(floor($guess))))}]
+    while {$low > 0 && [centre $range $low] <= $target} {
+        incr low -1
     }
+    while {$low < 62 && [centre $range [expr {$low + 1}]] > $target} {
+        incr low
+    }
+    set high [expr {$low + 1}]
     return [measure::nearest_code [list $low [centre $range $low] $high [centre $range $high]] $target]
 }
 
@@ -105,19 +117,55 @@ proc filter::range_name {range} {
     return [expr {$range ? "high" : "low"}]
 }
 
-# Operating point at the high range and code 32: the smallest tail drain and PMOS load drop of the Gm cells of
-# each biquad {path node_a node_b}, and the smallest driver sink drain where there is a driver.
+# A node inside the biquad at path: the drawn biquad is extracted flat, so its inner nodes are named with
+# underscores (xgm1_xa_tail) where the schematic has levels (xgm1.xa.tail).
+proc filter::inner {path node} {
+    variable flat
+    if {![info exists flat]} {
+        set flat [flat_biquad [sim::setting SIGNOFF_NETLIST]]
+    }
+    if {$flat} {
+        return $path.[string map {. _} $node]
+    }
+    return $path.$node
+}
+
+proc filter::flat_biquad {netlist} {
+    set text [sim::netlist_text $netlist]
+    set inside 0
+    set found 0
+    foreach line [split $text \n] {
+        set words [string tolower [string trim $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "biquad"}]
+            incr found $inside
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [regexp {^x} $words]} {
+            return [expr {[lindex $words end] ni {gm_in gm_cell cmfb cap_bank}}]
+        }
+    }
+    if {!$found} {
+        error "filter: the netlist $netlist holds no biquad"
+    }
+    error "filter: the biquad in $netlist holds no instance"
+}
+
+# Operating point at the high range and code 32, from a deck of its own lines or in the open ngspice: the smallest
+# tail drain and PMOS load drop of the Gm cells of each biquad {path node_a node_b}, and the smallest driver sink
+# drain where there is a driver.
 proc filter::operating_point {lines vcm biquads {driver 1} {parents kouri_track}} {
     set tails {}
     set loads {}
     foreach {path node_a node_b} $biquads {
         foreach {cell output} [list xgm1 $node_a xgm3 $node_b xgm4 $node_a] {
-            set half $path.$cell.xa
-            lappend tails "v($half.tail)"
-            lappend loads "v($half.supply) - v(${output}p)" "v($half.supply) - v(${output}n)"
+            set tail [inner $path $cell.xa.tail]
+            set supply [inner $path $cell.xa.supply]
+            lappend tails "v($tail)"
+            lappend loads "v($supply) - v(${output}p)" "v($supply) - v(${output}n)"
         }
     }
-    set control [list .control op "let vcm_v = v($vcm)" "print vcm_v"]
+    set control [list op "let vcm_v = v($vcm)" "print vcm_v"]
     if {$driver} {
         lappend control "let sink_p = v(out_p)" "let sink_n = v(out_n)" "print sink_p sink_n"
     }
@@ -128,8 +176,11 @@ proc filter::operating_point {lines vcm biquads {driver 1} {parents kouri_track}
             incr index
         }
     }
-    lappend control .endc
-    set log [sim::run headroom [fixture::deck $lines $control] $parents]
+    if {[llength $lines]} {
+        set log [sim::run headroom [fixture::deck $lines .control $control .endc] $parents]
+    } else {
+        set log [sim::send [concat [fixture::alters 1 32] $control]]
+    }
     sim::report vcm_v [sim::value $log vcm_v]
     set groups [list tail_vds_min_v tail [llength $tails] load_vsd_min_v load [llength $loads]]
     if {$driver} {
@@ -147,7 +198,10 @@ proc filter::operating_point {lines vcm biquads {driver 1} {parents kouri_track}
     }
 }
 
+# operating point of the whole filter at the high range and code 32, in the open ngspice
 proc filter::headroom {} {
-    operating_point [concat [fixture::pins 1 32] [fixture::ac_source] [fixture::filter]] xdut.vcm \
-        {xdut.xbq1 xdut.a1 xdut.xbq1.b xdut.xbq2 xdut.a2 xdut.xbq2.b}
+    if {![sim::running]} {
+        start
+    }
+    operating_point {} xdut.vcm {xdut.xbq1 xdut.a1 xdut.xbq1.b xdut.xbq2 xdut.a2 xdut.xbq2.b}
 }

@@ -34,6 +34,70 @@ proc fixture::pins {range code {logic 0}} {
     return $lines
 }
 
+# alter commands that move the range and code pins of a deck made by pins
+proc fixture::alters {range code} {
+    set vdd [sim::setting SIGNOFF_VDD]
+    set lines [list "alter vrange dc=[expr {$range ? $vdd : 0}]"]
+    foreach bit {5 4 3 2 1 0} level [bits $code] {
+        lappend lines "alter vcode$bit dc=[expr {$level * $vdd}]"
+    }
+    return $lines
+}
+
+# KLU factors the extracted netlist faster than the default solver. .noise needs the default one.
+proc fixture::solver {} {
+    return [list ".options klu"]
+}
+
+# Levels of the bias block alone at this corner: its outputs and the follower replica's source.
+proc fixture::bias_levels {} {
+    variable levels
+    if {[info exists levels]} {
+        return $levels
+    }
+    set lines [list "vdd vdd 0 {vdd}" "iiref vdd iref dc 100u" "vrange range_hi 0 {vdd}" \
+        "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"]
+    set names {vcm vb_n vb_p vb_cm vb_sf vg_sf}
+    set control [list .control op]
+    foreach name $names {
+        lappend control "let level_$name = v($name)" "print level_$name"
+    }
+    lappend control "let level_follower = v(xbias.follower)" "print level_follower" .endc
+    set log [sim::run bias_levels [deck $lines $control] bias]
+    set levels [dict create]
+    foreach name [concat $names follower] {
+        dict set levels $name [sim::value $log level_$name]
+    }
+    return $levels
+}
+
+# .nodeset lines from the bias levels. Without them only gmin stepping finds the operating point, at four times the
+# cost, because the cmfb outputs start far off. Integrator nodes start at vcm, each cmfb output at vb_p, where it
+# rests, and the driver outputs at the follower replica's level.
+proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}}} {
+    set lines {}
+    foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf} {
+        lappend lines [format ".nodeset v(%s%s)=%.4f" $prefix $name [dict get $levels $name]]
+    }
+    foreach {nodes level} [list $integrators vcm $feedbacks vb_p $outputs follower] {
+        foreach node $nodes {
+            lappend lines [format ".nodeset v(%s)=%.4f" $node [dict get $levels $level]]
+        }
+    }
+    return $lines
+}
+
+# nodesets for the whole filter of the filter lines below
+proc fixture::filter_nodesets {} {
+    set integrators {xdut.gin_p xdut.gin_n xdut.a1p xdut.a1n xdut.a2p xdut.a2n}
+    set feedbacks {}
+    foreach biquad {xdut.xbq1 xdut.xbq2} {
+        lappend integrators $biquad.bp $biquad.bn
+        lappend feedbacks $biquad.vcmfb_a $biquad.vcmfb_b
+    }
+    return [nodeset_lines [bias_levels] xdut. $integrators $feedbacks {out_p out_n}]
+}
+
 # The differential source: two halves of 25 ohm, each driven by its own waveform
 proc fixture::source {positive negative} {
     variable source_ohm
@@ -45,12 +109,12 @@ proc fixture::ac_source {} {
     return [source "dc 0 ac 0.5" "dc 0 ac 0.5 180"]
 }
 
-# The filter with its mixer-input load
-proc fixture::filter {} {
-    return [list \
+# The filter with its mixer-input load, and the nodesets for its operating point unless the supply starts at zero
+proc fixture::filter {{nodesets 1}} {
+    return [concat [expr {$nodesets ? [filter_nodesets] : {}}] [list \
         "xdut vdd 0 in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0 kouri_track" \
         "rmixer out_p out_n 1k" \
-        "cmixer out_p out_n 1p"]
+        "cmixer out_p out_n 1p"]]
 }
 
 proc fixture::deck {args} {

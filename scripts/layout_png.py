@@ -1,0 +1,17 @@
+# Writes doc/plots/biquad_layout.png from build/layout/biquad.gds with the kit's layer colours.
+# Run from the project root: klayout -zz -r scripts/layout_png.py (make plots).
+import os
+import pya
+
+root = os.getcwd()
+kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = pya.LayoutView()
+view.load_layout(os.path.join(root, "build", "layout", "biquad.gds"), True)
+view.load_layer_props(kit)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(os.path.join(root, "doc", "plots", "biquad_layout.png"), 900, 720)

@@ -22,54 +22,79 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
 
 ## Results
 
-Every figure below comes from the CI run (`signoff run signoff/kouri-track.toml`) on the schematic, since no layout
-is drawn yet, with the estimated wire loads of the netlists. Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss,
-1.08 V, 85 C, high passives), fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high
-passives). The stability rows add 40 fixed-seed mismatch samples at fast_cold and at slow_hot.
+Every figure below comes from a full run of `make test` (both sign-off configurations, as CI runs them). The biquad
+is drawn (`layout/biquad.tcl`), and every bench that instantiates it simulates its extraction by Magic, capacitance
+only. The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
+cells of the two probe benches (`cmfb` and the open biquad of `tune`). Corners: typical (tt, 1.2 V, 27 C), slow_hot
+(ss, 1.08 V, 85 C, high passives), fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high
+passives). The stability rows add 40 fixed-seed mismatch samples at fast_cold and at slow_hot, and the project's own
+row gm_linearity_mismatch 20 at typical and at fast_cold.
 
-| Row | Limit | Worst on the schematic | Where |
+| Row | Limit | Worst | Where |
 |---|---|---|---|
-| tune_low_reach, lowest low-range centre | at most 50 MHz | 48.7 MHz | fast_cold |
-| tune_high_reach, highest high-range centre | at least 300 MHz | 323.1 MHz | slow_hot |
-| tune_overlap | at least 1 | 2.64 | fast_cold |
-| tune_step, largest move between adjacent codes | at most 8 % | 7.79 % | slow_cold |
-| select_bw, -3 dB band at the code nearest 165 MHz | 10 to 50 MHz | 21.0 to 28.4 MHz | fast_cold, slow_hot |
-| hd3_reject, third-harmonic rejection near 100 MHz | at least 30 dB | 39.9 dB | slow_hot |
-| stable_decay, late over early impulse response | at most 0.1 | 3.6e-7 | slow_hot, sample 28 |
-| stable_q, Q of each biquad | 3.15 to 5.85 | 3.65 to 5.39 | slow_hot and fast_cold samples |
-| gm_linearity, Gm change over +-75 mV | at most 3 % | 0.96 % | fast_cold |
-| supply_current, high range | at most 10 mA | 6.71 mA | typical |
-| main_typical, whole IP in transient | at least 30 dB | 43.6 dB | typical |
-| main_corners, whole IP in transient | at least 30 dB | 40.8 dB | slow_hot |
-| cmfb_phase_margin | at least 45 deg | 68.4 deg | fast_cold |
-| startup, settling after the supply ramp | at most 2 us | 0.022 us | fast_cold |
-| noise_figure (stretch, estimated from .noise) | at most 20 dB | 44.6 dB, unmet | slow_hot |
+| tune_low_reach, lowest low-range centre (extracted biquad) | at most 50 MHz | @@LOW@@ | fast_cold |
+| tune_high_reach, highest high-range centre (extracted biquad) | at least 300 MHz | @@HIGH@@ | slow_hot |
+| tune_overlap (extracted biquad) | at least 1 | @@OVERLAP@@ | fast_cold |
+| tune_step, largest move between adjacent codes (extracted biquad) | at most 8 % | @@STEP@@ | slow_hot |
+| select_bw, -3 dB band at the code nearest 165 MHz | 10 to 50 MHz | @@BW@@ | fast_cold, slow_hot |
+| hd3_reject, third-harmonic rejection near 100 MHz | at least 30 dB | @@HD3@@ | slow_hot |
+| stable_decay, late over early impulse response | at most 0.1 | @@DECAY@@ | @@DECAYWHERE@@ |
+| stable_q, Q of each biquad | 3.15 to 5.85 | @@Q@@ | slow_hot and fast_cold samples |
+| gm_linearity, Gm change over +-75 mV (gm_cell schematic) | at most 3 % | @@GMLIN@@ | fast_cold |
+| gm_linearity_mismatch, the same over 20 samples (project row) | at most 3 % | @@GMLINMM@@ | fast_cold |
+| supply_current, high range | at most 10 mA | @@IDD@@ | typical |
+| main_typical, whole IP in transient | at least 30 dB | @@MAINT@@ | typical |
+| main_corners, whole IP in transient | at least 30 dB | @@MAINC@@ | slow_hot |
+| cmfb_phase_margin (leaf-cell probe, schematic) | at least 45 deg | @@PM@@ | fast_cold |
+| startup, settling after the supply ramp | at most 2 us | @@START@@ | slow_cold |
+| tune_high_reach in the drawn biquad's own configuration | at least 300 MHz | @@HIGHA@@ | slow_hot |
+| noise_figure (stretch, estimated from .noise) | at most 20 dB | @@NF@@, unmet | slow_hot |
 
-The tune bench gives the centre at both ends of each range, and the Q and residual node conductances of one
-biquad at code 0 in the high range (g_A and g_B from the admittance matrix of the two nodes at the centre).
+The drawn biquad's configuration shows DRC 0 and an LVS match. Both planted faults of this stage are caught: the
+triode devices at the minimum length move gm_linearity far past 3%, and the via left out of Gm3's output fails LVS.
 
-| Corner | High range, code 0 / 63 | Low range, code 0 / 63 | Q, AC / from g | g_A, g_B |
+The tune bench gives the centre at both ends of each range, for one biquad with a gm_in as its next stage. The
+extracted figures come from the same run, the schematic ones from `signoff sim signoff/kouri-track.toml tune
+--schematic` on the same netlists.
+
+| Corner | High range, code 0 / 63, extracted | schematic | Low range, code 0 / 63, extracted | schematic |
 |---|---|---|---|---|
-| typical | 382.9 / 75.4 MHz | 213.8 / 38.5 MHz | 4.92 / 4.55 | 0.232, 0.215 mS |
-| slow_hot | 323.1 / 59.6 MHz | 178.9 / 30.4 MHz | 4.07 / 3.85 | 0.236, 0.216 mS |
-| fast_cold | 445.1 / 95.1 MHz | 251.3 / 48.7 MHz | 5.72 / 5.09 | 0.239, 0.222 mS |
-| slow_cold | 383.7 / 71.1 MHz | 213.6 / 36.2 MHz | 5.40 / 5.05 | 0.214, 0.198 mS |
+@@F0TABLE@@
 
-The centre at code 0 of the high range moves by 1.38 between slow_hot and fast_cold, against 1.75 in the plan. The
-AC Q rises above the Q of the conductances toward 400 MHz because of the Gm cells' excess phase. At the code nearest
-165 MHz the two biquads' Q lies between 3.60 (slow_hot) and 5.18 (fast_cold), and 4.24 to 4.55 at typical. The
-tightest headroom at slow_cold is 0.161 V on a Gm-cell tail, 0.370 V across a PMOS load and 0.290 V on a driver
-sink; over all corners the tails keep 0.148 V or more (fast_cold).
+Extraction lowers the top of each range by @@DROP@@, mostly through the bank. At the code nearest 165 MHz the
+biquads' Q (select, extracted) lies between @@QSEL@@. Q follows Gm while most of the residual conductance is rppd,
+which follows neither process nor temperature, so Q is lowest at slow_hot. The tightest headroom is @@HEAD@@.
 
-The rows of the model (model_f0, iip3), of the logic (logic_bench, flow_setup, flow_hold, flow_drc), the layout of
-`biquad`, the four planted faults and the unmet stretch rows are open. `signoff/pending` lists each with its
-reason, and CI prints that list. The crossings of the ranges are in `doc/crossings.rst`.
+The rows of the model (model_f0, iip3), of the logic (logic_bench, flow_setup, flow_hold, flow_drc), two of the
+four planted faults and the unmet stretch rows are open. `signoff/pending` lists each with its reason, and CI prints
+that list. The crossings of the ranges are in `doc/crossings.rst`.
 
-The curves of the datasheet, at typical from the same run (schematic):
+The curves of the datasheet, at typical from the same run:
 
 ![centre frequency against code](doc/plots/tuning_typical.png)
 
 ![filter response](doc/plots/response_typical.png)
+
+## Layout
+
+`layout/biquad.tcl` draws one biquad in Magic from the kit's device generators, with one script a block
+(`gm_cell.tcl`, `gm_in.tcl`, `cmfb.tcl`, `cap_bank.tcl`). `make layout` writes `build/layout/biquad.gds`. The two
+cap banks sit side by side on top. Below them run the bit lines on Metal2 and the integrator buses on Metal4, and at
+the bottom the row of cmfb a, gm_in, Gm4, Gm3 and cmfb b, with the bias lines under it. Each Gm cell mirrors its
+left side onto its right, so both halves and every device group are centred on the cell, with the halves A and B
+interleaved and dummies at the row ends. Each bank is a 5 by 13 array of branches in a ring of dummy MIMs, with
+the binary groups spread about its centre. Nothing lies under a bottom plate, because every fF there adds to the
+capacitance of an off unit, and the p and n plates face only their own kind. The cmfb's four sense resistors are
+common centroid between dummies.
+
+| Figure | Value |
+|---|---|
+| size | @@SIZE@@ |
+| wiring capacitance of all nets (pex) | @@WIRING@@ |
+| node A (outp, outn), a side | @@NODEA@@ |
+| node B (bp, bn), a side | @@NODEB@@ |
+
+![the drawn biquad](doc/plots/biquad_layout.png)
 
 ## Ports
 
@@ -88,19 +113,30 @@ same edge, and resets to the high range and code 32.
 
 ## Building and testing
 
-The tools are those of the machine: ngspice 45, Icarus Verilog with its `ivlng` d_cosim library, tclsh 8.6, GNU make
-and the project's sign-off command `signoff`. The IHP SG13G2 PDK is taken from `$PDK_ROOT`. gnuplot draws the plots
-(`tclsh scripts/plots.tcl build/signoff/kouri-track/spec` after a run) and is needed for nothing else.
+The tools are those of the machine: ngspice 45, Icarus Verilog with its `ivlng` d_cosim library, Magic, netgen,
+KLayout, tclsh 8.6, GNU make and the project's sign-off command `signoff`. The IHP SG13G2 PDK is taken from
+`$PDK_ROOT`. gnuplot and KLayout draw the plots and are needed for nothing else in CI.
 
 | Command | What it does |
 |---|---|
-| `make` | compiles tune_ctrl and runs every bench once at the typical corner, leaving the table in `build/signoff/kouri-track.sim.*/spec/table.md` |
+| `make` | builds tune_ctrl and the layout and runs every bench once at the typical corner, leaving the table in `build/signoff/kouri-track.sim.*/spec/table.md` |
+| `make layout` | draws the biquad in Magic into `build/layout/biquad.gds` |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
-| `make test` | the unit tests of the project's measurement code (`tests/*.test`), then `signoff run` on every configuration in `signoff/` |
+| `make crossings-stable` | the stability rows with 40 samples at two crossings, outside CI |
+| `make plates` | the off plate levels of the bank under a -10 dBm tone pair at slow_cold, outside CI |
+| `make plots` | the datasheet's plots from the last sign-off run and the layout picture |
+| `make test` | the unit tests of the project's measurement code (`tests/*.test`), then `signoff run` on both configurations in `signoff/`, side by side |
 | `bash .ci/run` | installs what CI needs, runs `make test`, prints the open items, the elapsed time and a closing count |
 
 `signoff` is the sign-off of this IP. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` the run ends with SIGNOFF OPEN.
+`signoff/pending` the run ends with SIGNOFF OPEN. `signoff/kouri-track.toml` holds every row of the specification
+on the models of the blocks, with the drawn biquad extracted. `signoff/kouri-track-biquad.toml` is the drawn
+biquad's own: DRC, LVS, extraction and the high reach on the extracted biquad. In both, the tune bench lists only
+the biquad, because its rows are the biquad's. Its bias block, the next stage's gm_in and the leaf cells of its open
+biquad come into its decks from their schematics in `cells/`.
+
+Each whole-filter bench keeps one ngspice open for its code search and its measurements, because expanding the
+kit's models takes about 13 s a run, and starts its operating point from nodesets taken from the bias block alone.
 
 ## Layout of the repository
 
@@ -108,7 +144,9 @@ and the project's sign-off command `signoff`. The IHP SG13G2 PDK is taken from `
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gm_cell, gm_in, cmfb, cap_bank, biquad, bias, driver, kouri_track |
 | `rtl/` | tune_ctrl in SystemVerilog |
+| `layout/` | the Magic scripts of the drawn biquad |
 | `benches/` | ngspice decks, and Tcl benches that search codes and measure the whole filter (`benches/tcl/`) |
-| `signoff/` | the configuration, the exact copy of the locked limits and the open items |
-| `tests/` | tcltest cases of the measurement code; their inputs are in `tests/cases/` |
+| `signoff/` | the two configurations, the exact copies of the locked limits and the open items |
+| `tests/` | tcltest cases of the measurement code; their inputs are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design failures, the crossings and the datasheet plots |
+| `scripts/` | the plot scripts |
