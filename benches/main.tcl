@@ -27,7 +27,9 @@ file copy -force $logic [file join [sim::folder] tune_ctrl.vvp]
 # reset at 2 ns, then tune_ctrl loads the code on the clock edge at 25 ns
 set vdd [sim::setting SIGNOFF_VDD]
 set edges "100p"
-set clock [list "vclk clk 0 pulse(0 $vdd 5n $edges $edges 4.9n 10n)"]
+# Four clock periods cover the reset and the load. The clock then stops, because every edge costs the transient
+# its small steps.
+set clock [list "vclk clk 0 pulse(0 $vdd 5n $edges $edges 4.9n 10n 4)"]
 set reset [list "vrst rst_n 0 pwl(0 $vdd 1n $vdd 1.1n 0 3n 0 3.1n $vdd)"]
 set load [list "vload load 0 pwl(0 0 16n 0 16.1n $vdd 26n $vdd 26.1n 0)"]
 set data [list "vrange_d range_d 0 [expr {$range ? $vdd : 0}]"]
@@ -57,12 +59,12 @@ lappend tones "vthird_p srcp_x 0 sin(0 $amplitude $third 0 0 0)" "vthird_n srcn_
 set tones [string map {"vsrcp srcp 0" "vsrcp srcp srcp_x" "vsrcn srcn 0" "vsrcn srcn srcn_x"} $tones]
 
 # The code loads at 25 ns and the filter's envelope settles with a time constant near 10 ns, so the window starts
-# at 120 ns. It holds whole periods of the centre tone, so of its third harmonic too, and 24 steps a period of
+# at 120 ns. It holds whole periods of the centre tone, so of its third harmonic too, and 20 steps a period of
 # the third harmonic keep its level within a few percent.
 set settle 120e-9
 set periods [expr {max(8, round(80e-9 * $centre))}]
 set stop [expr {$settle + $periods / $centre}]
-set step [expr {1.0 / ($third * 24.0)}]
+set step [expr {1.0 / ($third * 20.0)}]
 set control [list .control "set wr_singlescale" "tran $step [expr {$stop + 2e-9}] 0 $step" \
     "let vout = v(out_p) - v(out_n)" "wrdata tones.txt vout"]
 set before 15e-9

@@ -54,10 +54,10 @@ test session-closed {commands with no open ngspice fail} -body {
     sim::send {op}
 } -returnCodes error -match glob -result {*no ngspice is open*}
 
-test nodeset-lines {bias nodes take their own levels, integrators vcm, cmfb outputs vb_p, outputs the follower} -body {
+test nodeset-lines {bias nodes take their own levels, integrators vcm, cmfb outputs 40 mV below vb_p, outputs the follower} -body {
     set levels [dict create vcm 0.6 vb_n 0.38 vb_p 0.67 vb_cm 0.39 vb_sf 0.4 vg_sf 0.76 follower 0.3]
     fixture::nodeset_lines $levels x. {ap} {x.vcmfb_a} {out_p}
-} -result {{.nodeset v(x.vcm)=0.6000} {.nodeset v(x.vb_n)=0.3800} {.nodeset v(x.vb_p)=0.6700} {.nodeset v(x.vb_cm)=0.3900} {.nodeset v(x.vb_sf)=0.4000} {.nodeset v(x.vg_sf)=0.7600} {.nodeset v(ap)=0.6000} {.nodeset v(x.vcmfb_a)=0.6700} {.nodeset v(out_p)=0.3000}}
+} -result {{.nodeset v(x.vcm)=0.6000} {.nodeset v(x.vb_n)=0.3800} {.nodeset v(x.vb_p)=0.6700} {.nodeset v(x.vb_cm)=0.3900} {.nodeset v(x.vb_sf)=0.4000} {.nodeset v(x.vg_sf)=0.7600} {.nodeset v(ap)=0.6000} {.nodeset v(x.vcmfb_a)=0.6300} {.nodeset v(out_p)=0.3000}}
 
 test nodeset-missing {levels without vb_p fail} -body {
     fixture::nodeset_lines [dict create vcm 0.6 vb_n 0.38 vb_cm 0.39 vb_sf 0.4 vg_sf 0.76 follower 0.3] "" {} {}

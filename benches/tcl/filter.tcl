@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] fixture.tcl]
 namespace eval filter {
     variable cache [dict create]
     # 50 points a decade keep the centre within 0.1% and Q within 0.3% of a 200-point sweep, at a quarter of the time
-    variable sweep "ac dec 50 20meg 2g"
+    variable sweep "ac dec 50 20meg 1g"
 }
 
 # An ngspice with the whole filter, kept open for the code searches and the sweeps. The sources default to the

@@ -72,16 +72,18 @@ proc fixture::bias_levels {} {
 }
 
 # .nodeset lines from the bias levels. Without them only gmin stepping finds the operating point, at four times the
-# cost, because the cmfb outputs start far off. Integrator nodes start at vcm, each cmfb output at vb_p, where it
-# rests, and the driver outputs at the follower replica's level.
+# cost, because the cmfb outputs start far off. Integrator nodes start at vcm, the driver outputs at the follower
+# replica's level, and each cmfb output 40 mV below vb_p, where it rests within 15 mV at every corner.
 proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}}} {
     set lines {}
     foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf} {
         lappend lines [format ".nodeset v(%s%s)=%.4f" $prefix $name [dict get $levels $name]]
     }
-    foreach {nodes level} [list $integrators vcm $feedbacks vb_p $outputs follower] {
+    set feedback [expr {[dict get $levels vb_p] - 0.04}]
+    foreach {nodes level} [list $integrators [dict get $levels vcm] $feedbacks $feedback \
+            $outputs [dict get $levels follower]] {
         foreach node $nodes {
-            lappend lines [format ".nodeset v(%s)=%.4f" $node [dict get $levels $level]]
+            lappend lines [format ".nodeset v(%s)=%.4f" $node $level]
         }
     }
     return $lines

@@ -22,9 +22,9 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
 
 ## Results
 
-Every figure below comes from a full run of `make test` (both sign-off configurations, as CI runs them). The biquad
-is drawn (`layout/biquad.tcl`), and every bench that instantiates it simulates its extraction by Magic, capacitance
-only. The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
+Every figure below comes from a run of `bash .ci/run` on a clean clone of commit eb8673d (1686 s on 8 cores), unless
+a table says otherwise. The biquad is drawn (`layout/biquad.tcl`), and every bench that instantiates it simulates its
+extraction by Magic, capacitance only. The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
 cells of the two probe benches (`cmfb` and the open biquad of `tune`). Corners: typical (tt, 1.2 V, 27 C), slow_hot
 (ss, 1.08 V, 85 C, high passives), fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high
 passives). The stability rows add 40 fixed-seed mismatch samples at fast_cold and at slow_hot, and the project's own
@@ -32,44 +32,47 @@ row gm_linearity_mismatch 20 at typical and at fast_cold.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| tune_low_reach, lowest low-range centre (extracted biquad) | at most 50 MHz | @@LOW@@ | fast_cold |
-| tune_high_reach, highest high-range centre (extracted biquad) | at least 300 MHz | @@HIGH@@ | slow_hot |
-| tune_overlap (extracted biquad) | at least 1 | @@OVERLAP@@ | fast_cold |
-| tune_step, largest move between adjacent codes (extracted biquad) | at most 8 % | @@STEP@@ | slow_hot |
-| select_bw, -3 dB band at the code nearest 165 MHz | 10 to 50 MHz | @@BW@@ | fast_cold, slow_hot |
-| hd3_reject, third-harmonic rejection near 100 MHz | at least 30 dB | @@HD3@@ | slow_hot |
-| stable_decay, late over early impulse response | at most 0.1 | @@DECAY@@ | @@DECAYWHERE@@ |
-| stable_q, Q of each biquad | 3.15 to 5.85 | @@Q@@ | slow_hot and fast_cold samples |
-| gm_linearity, Gm change over +-75 mV (gm_cell schematic) | at most 3 % | @@GMLIN@@ | fast_cold |
-| gm_linearity_mismatch, the same over 20 samples (project row) | at most 3 % | @@GMLINMM@@ | fast_cold |
-| supply_current, high range | at most 10 mA | @@IDD@@ | typical |
-| main_typical, whole IP in transient | at least 30 dB | @@MAINT@@ | typical |
-| main_corners, whole IP in transient | at least 30 dB | @@MAINC@@ | slow_hot |
-| cmfb_phase_margin (leaf-cell probe, schematic) | at least 45 deg | @@PM@@ | fast_cold |
-| startup, settling after the supply ramp | at most 2 us | @@START@@ | slow_cold |
-| tune_high_reach in the drawn biquad's own configuration | at least 300 MHz | @@HIGHA@@ | slow_hot |
-| noise_figure (stretch, estimated from .noise) | at most 20 dB | @@NF@@, unmet | slow_hot |
+| tune_low_reach, lowest low-range centre (extracted biquad) | at most 50 MHz | 48.2 MHz | fast_cold |
+| tune_high_reach, highest high-range centre (extracted biquad) | at least 300 MHz | 315.9 MHz | slow_hot |
+| tune_overlap (extracted biquad) | at least 1 | 2.53 | fast_cold |
+| tune_step, largest move between adjacent codes (extracted biquad) | at most 8 % | 7.67 % | slow_cold |
+| select_bw, -3 dB band at the code nearest 165 MHz | 10 to 50 MHz | 20.9 to 29.3 MHz | fast_cold, slow_hot |
+| hd3_reject, third-harmonic rejection near 100 MHz | at least 30 dB | 39.9 dB | slow_hot |
+| stable_decay, late over early impulse response | at most 0.1 | 0.0080 | fast_cold, sample 10 |
+| stable_q, Q of each biquad | 3.15 to 5.85 | 3.55 to 5.29 | slow_hot and fast_cold samples |
+| gm_linearity, Gm change over +-75 mV (gm_cell schematic) | at most 3 % | 1.11 % | fast_cold |
+| gm_linearity_mismatch, the same over 20 samples (project row) | at most 3 % | 2.02 % | fast_cold |
+| supply_current, high range | at most 10 mA | 7.45 mA | typical |
+| main_typical, whole IP in transient | at least 30 dB | 39.5 dB | typical |
+| main_corners, whole IP in transient | at least 30 dB | 37.7 dB | slow_hot |
+| cmfb_phase_margin (leaf-cell probe, schematic) | at least 45 deg | 77.5 deg | fast_cold |
+| startup, settling after the supply ramp | at most 2 us | 0.095 us | slow_cold |
+| tune_high_reach in the drawn biquad's own configuration | at least 300 MHz | 315.9 MHz | slow_hot |
+| noise_figure (stretch, estimated from .noise) | at most 20 dB | 36.9 to 44.7 dB, unmet | slow_hot |
 
-The drawn biquad's configuration shows DRC 0 and an LVS match. Both planted faults of this stage are caught: the
+The drawn biquad's configuration shows DRC 0 and an LVS match and ends in SIGNOFF PASS. Both planted faults of this stage are caught: the
 triode devices at the minimum length move gm_linearity far past 3%, and the via left out of Gm3's output fails LVS.
 
 The tune bench gives the centre at both ends of each range, for one biquad with a gm_in as its next stage. The
 extracted figures come from the same run, the schematic ones from `signoff sim signoff/kouri-track.toml tune
---schematic` on the same netlists.
+--schematic` on the same cells, whose biquad carries no estimated wire loads.
 
 | Corner | High range, code 0 / 63, extracted | schematic | Low range, code 0 / 63, extracted | schematic |
 |---|---|---|---|---|
-@@F0TABLE@@
+| typical | 373.3 / 75.1 MHz | 460.7 / 77.1 MHz | 204.3 / 38.2 MHz | 263.1 / 39.4 MHz |
+| slow_hot | 315.9 / 59.2 MHz | 390.6 / 60.7 MHz | 171.7 / 30.1 MHz | 221.1 / 31.0 MHz |
+| fast_cold | 433.7 / 94.6 MHz | 531.6 / 97.3 MHz | 239.3 / 48.2 MHz | 307.0 / 49.9 MHz |
+| slow_cold | 379.9 / 71.6 MHz | 466.7 / 73.4 MHz | 207.5 / 36.4 MHz | 265.8 / 37.5 MHz |
 
-Extraction lowers the top of each range by @@DROP@@, mostly through the bank. At the code nearest 165 MHz the
-biquads' Q (select, extracted) lies between @@QSEL@@. Q follows Gm while most of the residual conductance is rppd,
-which follows neither process nor temperature, so Q is lowest at slow_hot. The tightest headroom is @@HEAD@@.
+Extraction lowers the top of each range by about 19% against the schematic, which no longer carries estimated wire loads inside the biquad, mostly through the bank. At the code nearest 165 MHz the
+biquads' Q (select, extracted) lies between 3.60 (slow_hot) and 5.10 (fast_cold), and 4.25 to 4.50 at typical. Q follows Gm while most of the residual conductance is rppd,
+which follows neither process nor temperature, so Q is lowest at slow_hot. The tightest headroom is 0.146 V on a Gm-cell tail (fast_cold), 0.369 V across a PMOS load (slow_cold) and 0.283 V on a driver sink (fast_cold).
 
 The rows of the model (model_f0, iip3), of the logic (logic_bench, flow_setup, flow_hold, flow_drc), two of the
 four planted faults and the unmet stretch rows are open. `signoff/pending` lists each with its reason, and CI prints
 that list. The crossings of the ranges are in `doc/crossings.rst`.
 
-The curves of the datasheet, at typical from the same run:
+The curves of the datasheet, at typical from the same run, with the biquad extracted (`make plots` draws them):
 
 ![centre frequency against code](doc/plots/tuning_typical.png)
 
@@ -89,10 +92,10 @@ common centroid between dummies.
 
 | Figure | Value |
 |---|---|
-| size | @@SIZE@@ |
-| wiring capacitance of all nets (pex) | @@WIRING@@ |
-| node A (outp, outn), a side | @@NODEA@@ |
-| node B (bp, bn), a side | @@NODEB@@ |
+| size | 0.148 mm2 (about 425 by 350 um) |
+| wiring capacitance of all nets (pex) | 8.0 pF |
+| node A (outp, outn), a side | 299 and 307 fF, 31 fF of it between them |
+| node B (bp, bn), a side | 266 and 274 fF, 20 fF of it between them |
 
 ![the drawn biquad](doc/plots/biquad_layout.png)
 
