@@ -3,7 +3,7 @@ Crossings
 
 The four sign-off corners pair slow transistors with high-resistance, high-capacitance passives and fast
 transistors with low ones. The supply, temperature and passive ranges also allow the crossings below. They are run
-outside CI by ``make crossings`` (``benches/crossings.toml``, schematic, no mismatch), with the shortest bench of each
+outside CI by ``make crossings`` (``benches/crossings.toml``, no mismatch), with the shortest bench of each
 block and the rows that move most.
 
 .. list-table::
@@ -26,7 +26,9 @@ block and the rows that move most.
      - 1.08 V, 85 C
      - low (bcs)
 
-Every row that these benches carry is met at the three crossings on the schematic.
+The figures below come from ``make crossings`` and ``make crossings-stable`` on the drawn biquad, extracted, run
+before the cmfb tails and mirror took their present size. The cmfb row comes from the cmfb bench (schematic leaf
+cells) at the crossings with the present size. Every row that these benches carry is met.
 
 .. list-table::
    :header-rows: 1
@@ -37,39 +39,46 @@ Every row that these benches carry is met at the three crossings on the schemati
      - Crossing
    * - tune_low_reach
      - at most 50 MHz
-     - 41.4 MHz
+     - 41.2 MHz
      - fast_cold_highpass
    * - tune_high_reach
      - at least 300 MHz
-     - 332.6 MHz
+     - 319.0 MHz
      - slow_hot_lowpass
    * - tune_step
      - at most 8 %
-     - 7.73 %
+     - 7.56 %
      - fast_cold_highpass
    * - select_bw
      - 10 to 50 MHz
-     - 19.0 to 32.6 MHz
+     - 19.0 to 30.7 MHz
      - fast_cold_highpass, fast_hot_low
    * - hd3_reject
      - at least 30 dB
-     - 38.2 dB
-     - fast_hot_low
+     - 38.5 dB
+     - slow_hot_lowpass
    * - gm_linearity
      - at most 3 %
-     - 1.02 %
-     - fast_hot_low
+     - 1.14 %
+     - fast_cold_highpass
    * - cmfb_phase_margin
      - at least 45 deg
-     - 51.5 deg
+     - 51.4 deg (37.0 deg before the tails and mirror were narrowed)
      - slow_hot_lowpass
    * - startup
      - at most 2 us
      - 0.024 us
      - fast_cold_highpass
+   * - stable_decay, 40 samples
+     - at most 0.1
+     - 0.0146
+     - fast_cold_highpass
+   * - stable_q, 40 samples
+     - 3.15 to 5.85
+     - 3.43 to 5.81
+     - fast_hot_low, fast_cold_highpass
 
 Q follows Gm over temperature and process, while most of the residual conductance is rppd, which follows neither.
-At the code nearest 165 MHz the biquads' Q spans 3.20 (fast_hot_low, second biquad) to 5.74 (fast_cold_highpass,
-first biquad) without mismatch, against the 3.15 to 5.85 band that stable_q holds at fast_cold and slow_hot. The
-stability rows are not run at the crossings, and 40 samples there would likely leave the band. The case stands in
-``signoff/pending`` as ``crossing_q_spread``.
+With 40 fixed-seed samples at each of the two crossings that set its extremes, every biquad's Q stays inside the
+band that stable_q holds at fast_cold and slow_hot, but the highest sample (fast_cold_highpass, sample 10) keeps
+only 0.04 of margin. The case stands in ``signoff/pending`` as ``crossing_q_spread``.

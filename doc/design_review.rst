@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan and
-worked concrete cases from the plan and the specification, without simulation. Each fault below was shown with a failing case, and the plan was fixed before design
-started. The last column names the bench, row or pending entry that covers the fix. Rows are named as in the
-configuration ``signoff/kouri-track.toml``.
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and the plan. The
+cases were reasoned from the plan and the specification, without simulation. Each fault below was shown with a
+failing case, and the plan was fixed before design started. The last column names the bench, row or pending entry
+that covers the fix. Rows are named as in the configuration ``signoff/kouri-track.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -63,7 +63,8 @@ configuration ``signoff/kouri-track.toml``.
      - misses the 30-minute aim
      - The four faults are aimed at short rows (gm_linearity, iip3, lvs, logic_bench), and the model's two-tone test
        is a bench of its own.
-     - elapsed time printed by ``.ci/run``; the faults are pending until their parts exist
+     - elapsed time printed by ``.ci/run``; the gm_linearity and lvs faults run in CI, the other two are pending
+       until their parts exist
    * - 8
      - A unit step of C(code 0)/13 gives 7.7% at typical and 8.1% at the slow corners, where MIM grows 10% and the
        switch and device capacitance does not. The low range is worse.
@@ -138,8 +139,9 @@ netlists, the plan and the specification, without simulation.
      - CI took 1709 s on an 8-core clean clone before the layout, the model and the faults. ``stable`` recorded
        1000 ns for a ring that decays in about 10 ns, and ``power`` repeated the 5 us start-up transient.
      - misses the 30-minute aim
-     - ``stable`` records 250 ns with its late window from 180 ns after the kick. ``power`` runs its own 200 ns
-       transient from the operating point. The two configurations run side by side.
+     - ``stable`` records 105 ns with its late window from 80 ns after the kick. ``power`` runs its own 200 ns
+       transient from the operating point. The two configurations run side by side, and each whole-filter bench
+       keeps one ngspice open for its code search and its measurements.
      - elapsed time printed by ``.ci/run``
    * - 14
      - Recovering the high reach after extraction by cutting the cmfb compensation capacitors brings back the

@@ -61,8 +61,10 @@ Floating plates of an off bank unit
     of zero with unbiased junctions, and a large swing on the node could turn it partly on. Each plate now has a
     PMOS diode from the inverted bit line, which holds it near the supply while the bit is low, since only leakage
     loads it, and is off while the bit is high. The capbank bench (schematic, typical, 1.2 V) gives an off plate at
-    1.08 V, and the reverse bias cut the off capacitance of a unit from 3.16 to 2.89 fF. The plate run of ``main`` at -10 dBm a tone (``make plates``, slow_cold, extracted)
-    is recorded under Results in the README.
+    1.08 V, and the reverse bias cut the off capacitance of a unit from 3.16 to 2.89 fF. Under a -10 dBm tone pair
+    at slow_cold (``make plates``, extracted biquad, code 40 so that the named unit of bit 0 is off) the lowest plate
+    of an off unit stays at 0.859 V, so its switch sees a gate-source voltage of -0.859 V at worst and its junctions
+    stay reverse-biased. hd3_reject holds at 39.9 dB or more with the repair (CI run on eb8673d).
 
 Devices under the bank's plates
     The first drawn bank placed its switches, taps and bit lines under the Metal5 bottom plates. Each plate then
@@ -82,13 +84,14 @@ High reach after extraction
     With both redraws the extracted biquad reached only 281.0 MHz at slow_hot (tune, drawn biquad's
     configuration). The cmfb compensation was left alone. Gm was raised instead at the same Q: the pair, triode,
     tail, load and NRL devices of gm_cell and gm_in were widened by 1.2 through their finger width, and the cmfb
-    sense resistors were shortened by the same factor. The tail's 6 um fingers carry more than 1.2 times the current of 5 um units in this kit, so
-    Gm rose by 25% (gmlin, schematic, typical: 2.02 to 2.54 mS) and the reach went to 319.7 MHz at slow_hot.
+    sense resistors were shortened by the same factor. The tail's 6 um fingers carry more than 1.2 times the
+    current of 5 um units in this kit, so Gm rose by 25% (gmlin, schematic, typical: 2.02 to 2.54 mS) and the reach
+    went to 319.7 MHz at slow_hot.
 
 Low reach after the Gm increase
     With 25% more Gm the low range ended at 58.1 MHz at fast_cold (tune, extracted), above the 50 MHz row. The
     unit MIM was raised from 115 fF to 143 fF, which lengthens both ranges at the cost of a larger step between
-    codes.
+    codes. The CI run on eb8673d gives 48.2 MHz at fast_cold, 315.9 MHz at slow_hot and a largest step of 7.67%.
 
 A layout variable shared by two scripts
     The top-level script set a variable named gap in the layout namespace, which the Gm-cell script also reads as
@@ -100,7 +103,9 @@ Bench run time on the extracted filter
     on an operating point that only gmin stepping finds. With eight or more runs for each code search, a stable
     sample took over five minutes. The benches now keep one ngspice open for a search and its measurements, start
     the search from a guess that is linear in 1/f, skip the direct operating-point attempt and use KLU, and record
-    only what the rows need (stable 105 ns, main 150 ns of settling and a 100 ns window, startup 3.5 us).
+    only what the rows need (stable 105 ns, main 120 ns of settling and a window of at least 80 ns, startup 3.5 us).
+    Operating points start from nodesets taken from the bias block alone, which spares gmin stepping at every
+    corner but slow_cold.
 
 Common-mode loop margin at a crossing
     After the Gm increase, the cmfb loop kept 70.9 deg at the sign-off corners but only 37.0 deg at ss, 1.08 V,

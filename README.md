@@ -50,8 +50,9 @@ row gm_linearity_mismatch 20 at typical and at fast_cold.
 | tune_high_reach in the drawn biquad's own configuration | at least 300 MHz | 315.9 MHz | slow_hot |
 | noise_figure (stretch, estimated from .noise) | at most 20 dB | 36.9 to 44.7 dB, unmet | slow_hot |
 
-The drawn biquad's configuration shows DRC 0 and an LVS match and ends in SIGNOFF PASS. Both planted faults of this stage are caught: the
-triode devices at the minimum length move gm_linearity far past 3%, and the via left out of Gm3's output fails LVS.
+The drawn biquad's configuration shows DRC 0 and an LVS match and ends in SIGNOFF PASS. Both planted faults of
+this stage are caught: the triode devices at the minimum length move gm_linearity far past 3%, and the via left out
+of Gm3's output fails LVS.
 
 The tune bench gives the centre at both ends of each range, for one biquad with a gm_in as its next stage. The
 extracted figures come from the same run, the schematic ones from `signoff sim signoff/kouri-track.toml tune
@@ -69,7 +70,8 @@ biquads' Q (select, extracted) lies between 3.60 (slow_hot) and 5.10 (fast_cold)
 which follows neither process nor temperature, so Q is lowest at slow_hot. The tightest headroom is 0.146 V on a Gm-cell tail (fast_cold), 0.369 V across a PMOS load (slow_cold) and 0.283 V on a driver sink (fast_cold).
 
 The rows of the model (model_f0, iip3), of the logic (logic_bench, flow_setup, flow_hold, flow_drc), two of the
-four planted faults and the unmet stretch rows are open. `signoff/pending` lists each with its reason, and CI prints
+four planted faults and the unmet stretch rows are open, and CI takes 28 to 30 minutes on 8 cores, more than the
+24 minutes budgeted for this stage. `signoff/pending` lists each with its reason, and CI prints
 that list. The crossings of the ranges are in `doc/crossings.rst`.
 
 The curves of the datasheet, at typical from the same run, with the biquad extracted (`make plots` draws them):
