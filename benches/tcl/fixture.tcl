@@ -72,8 +72,9 @@ proc fixture::bias_levels {} {
 }
 
 # .nodeset lines from the bias levels. Without them only gmin stepping finds the operating point, at four times the
-# cost, because the cmfb outputs start far off. Integrator nodes start at vcm, the driver outputs at the follower
-# replica's level, and each cmfb output 40 mV below vb_p, where it rests within 15 mV at every corner.
+# cost, because the cmfb outputs start far off; at slow_cold it is still needed. Integrator nodes start at vcm, the
+# driver outputs at the follower replica's level, and each cmfb output 40 mV below vb_p, where it rests within
+# 15 mV at every corner.
 proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}}} {
     set lines {}
     foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf} {
