@@ -1,8 +1,8 @@
 CONFIG := signoff/kouri-track.toml
-BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise
+BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise model iip3 logic flow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all rtl layout typical crossings crossings-stable plates plots test unit signoff clean
+.PHONY: all rtl layout model typical crossings crossings-stable plates twotone plots test unit signoff clean
 
 all: typical
 
@@ -19,8 +19,14 @@ build/layout/biquad.gds: layout/*.tcl
 	$(MAGIC) layout/biquad.tcl > build/layout/biquad.log 2>&1 || (tail -20 build/layout/biquad.log; exit 1)
 	test -s $@
 
+model: build/model/kouri_track.osdi
+
+build/model/kouri_track.osdi: model/kouri_track.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 # every bench once at the typical corner, with the table in build/signoff/*.sim.*/spec/table.md
-typical: rtl layout
+typical: rtl layout model
 	signoff sim $(CONFIG) $(BENCHES) --corner typical --samples 0
 
 # the shortest bench of each block at the crossings of the ranges, outside CI
@@ -35,6 +41,11 @@ crossings-stable: rtl layout
 plates: rtl layout
 	signoff sim benches/plates.toml plates --corner slow_cold --samples 0
 
+# the model's two-tone on the transistor filter at typical and at fast_cold, where the model's iip3 is lowest,
+# outside CI
+twotone: layout
+	signoff sim benches/twotone.toml twotone --corner typical,fast_cold --samples 0 -j 2
+
 # the datasheet's plots from the last sign-off run and the layout picture, outside CI
 plots: layout
 	tclsh scripts/plots.tcl build/signoff/kouri-track/spec
@@ -46,7 +57,7 @@ unit:
 	tclsh tests/all.tcl
 
 # both configurations side by side; each prints its own verdict
-signoff: rtl layout
+signoff: rtl layout model
 	@status=0; \
 	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
@@ -65,3 +76,14 @@ signoff: rtl layout
 
 clean:
 	rm -rf build
+
+# place and route of tune_ctrl into build/flow
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl
+
+# Gm against differential input for pair over triode ratios from 1 to 3 at typical, outside CI
+.PHONY: gmratio
+gmratio:
+	signoff sim benches/gmratio.toml gmratio --corner typical --samples 0 --out build/gmratio
+	tclsh scripts/plots.tcl -gmratio build/gmratio/spec/gmratio/typical/gm_ratio.txt

@@ -83,6 +83,13 @@ iinja 0 vcmfb_ga dc 0 ac 0
 vinjb vcmfb_gb vcmfb_db dc 0 ac 0
 iinjb 0 vcmfb_gb dc 0 ac 0
 
+* Starting levels for the high range, which runs first: without them every operating point takes gmin stepping,
+* at three times the cost. They hold within 0.1 V at every corner, which is close enough.
+.nodeset v(iref)=0.9 v(xbias.reference)=0.45 v(xbias.feed)=0.42 v(xbias.source)=0.2 v(xbias.tail)=0.18
+.nodeset v(xbias.follower)=0.28 v(en_b)={vdd} v(xbias.range_b)=0 v(vb_p)={vdd-0.54} v(vb_n)=0.4 v(vb_cm)=0.4
+.nodeset v(vcm)=0.6 v(cm)=0.6 v(inp)=0.6 v(inn)=0.6 v(ap)=0.6 v(an)=0.6 v(bp)=0.6 v(bn)=0.6
+.nodeset v(vcmfb_da)={vdd-0.58} v(vcmfb_db)={vdd-0.58} v(vcmfb_ga)={vdd-0.58} v(vcmfb_gb)={vdd-0.58}
+
 .control
 let vsup = @vsupply[dc]
 set store = $curplot

@@ -58,11 +58,13 @@ set tones [fixture::source $positive $negative]
 lappend tones "vthird_p srcp_x 0 sin(0 $amplitude $third 0 0 0)" "vthird_n srcn_x 0 sin(0 -$amplitude $third 0 0 0)"
 set tones [string map {"vsrcp srcp 0" "vsrcp srcp srcp_x" "vsrcn srcn 0" "vsrcn srcn srcn_x"} $tones]
 
-# The code loads at 25 ns and the filter's envelope settles with a time constant near 10 ns, so the window starts
-# at 120 ns. It holds whole periods of the centre tone, so of its third harmonic too, and 20 steps a period of
-# the third harmonic keep its level within a few percent.
-set settle 120e-9
-set periods [expr {max(8, round(80e-9 * $centre))}]
+# The code loads at 25 ns. The bank plates that switch then kick the node common mode, and the cmfb takes about
+# 200 ns to bring it back (the tone's envelope follows), so the window starts at 250 ns and the bench fails where
+# its two halves still differ. The window holds whole periods of the centre tone, so of its third harmonic too,
+# and 20 steps a period of the third harmonic keep its level within a few percent. ngspice's default reltol
+# gives rej3 within 0.5 dB of reltol=1e-4 at less than half the time.
+set settle 250e-9
+set periods [expr {2 * max(2, round(20e-9 * $centre))}]
 set stop [expr {$settle + $periods / $centre}]
 set step [expr {1.0 / ($third * 20.0)}]
 set control [list .control "set wr_singlescale" "tran $step [expr {$stop + 2e-9}] 0 $step" \
@@ -89,7 +91,7 @@ if {$plates} {
     lappend control "meas tran bit0_level max v([filter::inner xdut.xbq2 xbank_a.s0]) from=$settle to=$stop"
 }
 lappend control .endc
-set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] [fixture::solver] $control] kouri_track]
+set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] [fixture::solver] [list ".options reltol=1e-3"] $control] kouri_track]
 
 # the pins hold the reset state before the load and the loaded code after it
 foreach {when levels} [list before [concat 1 [fixture::bits 32]] after [concat $range [fixture::bits $code]]] {
@@ -105,6 +107,12 @@ set rows [sim::table tones.txt 2]
 set times [measure::column $rows 0]
 set values [measure::column $rows 1]
 set wanted [measure::tone $times $values $centre $settle $stop]
+set middle [expr {$settle + $periods / 2 / $centre}]
+set early [measure::tone $times $values $centre $settle $middle]
+set late [measure::tone $times $values $centre $middle $stop]
+if {abs($late / $early - 1.0) > 0.02} {
+    error "main: the wanted tone moves from [format %.2f [expr {$early * 1e3}]] to [format %.2f [expr {$late * 1e3}]] mV across the window, so it has not settled"
+}
 set unwanted [measure::tone $times $values $third $settle $stop]
 sim::report wanted_mv [expr {$wanted * 1e3}]
 sim::report third_mv [expr {$unwanted * 1e3}]

@@ -11,7 +11,7 @@ foreach {range code} $codes {
     set name noise_r$range
     set control [list .control "noise v(out_p, out_n) vnoise lin 1 $target $target" "setplot noise1" \
         "let input_density = inoise_spectrum" "print input_density" .endc]
-    set log [sim::run $name [fixture::deck [fixture::pins $range $code] $source [fixture::filter] $control] kouri_track]
+    set log [sim::run $name [fixture::deck [fixture::pins $range $code] $source [fixture::filter $range] $control] kouri_track]
     set density [sim::value $log input_density]
     puts "[filter::range_name $range] range: code $code (estimate from .noise)"
     sim::report input_nv [expr {$density * 1e9}]

@@ -5,7 +5,7 @@ set range 1
 set code 32
 set stop 200e-9
 set control [list .control "set wr_singlescale" "tran 1n $stop" "let supply = -i(vdd)" "wrdata power.txt supply" .endc]
-sim::run power [fixture::deck [fixture::pins $range $code] [fixture::ac_source] [fixture::filter] [fixture::solver] $control] kouri_track
+sim::run power [fixture::deck [fixture::pins $range $code] [fixture::ac_source] [fixture::filter $range] [fixture::solver] $control] kouri_track
 set rows [sim::table power.txt 2]
 set times [measure::column $rows 0]
 set supply [measure::column $rows 1]

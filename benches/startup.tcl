@@ -20,7 +20,7 @@ foreach {label node} $nodes {
     lappend vectors ${label}_cm ${label}_dm
 }
 lappend control "wrdata startup.txt $vectors" .endc
-sim::run startup [fixture::deck $pins [fixture::source "pulse(0 0.1 $ramp 1n 1n 10n 1)" "pulse(0 -0.1 $ramp 1n 1n 10n 1)"] [fixture::filter 0] [fixture::solver] $control] kouri_track
+sim::run startup [fixture::deck $pins [fixture::source "pulse(0 0.1 $ramp 1n 1n 10n 1)" "pulse(0 -0.1 $ramp 1n 1n 10n 1)"] [fixture::filter ""] [fixture::solver] $control] kouri_track
 
 set rows [sim::table startup.txt [expr {[llength $vectors] + 1}]]
 set times [measure::column $rows 0]

@@ -9,7 +9,7 @@ proc bench {range {code 0}} {
     lappend lines "xbq vdd 0 inp inn ap an vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad"
     # the next stage's outputs are held at vcm, so only its input loads node A
     lappend lines "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1"
-    return [concat $lines [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} {xbq.vcmfb_a xbq.vcmfb_b}]]
+    return [concat $lines [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} {xbq.vcmfb_a xbq.vcmfb_b} {} $range]]
 }
 
 # 'high' runs the high range alone, for the drawn biquad's own configuration
@@ -76,7 +76,7 @@ proc open_biquad {range code} {
         "xbank_b vdd 0 bp bn code5 code4 code3 code2 code1 code0 cap_bank" \
         "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
         "itest_a an ap dc 0 ac 1" "itest_b bn bp dc 0 ac 0"
-    return [concat $lines [wire_loads] [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an bp bn} {vcmfb_a vcmfb_b}]]
+    return [concat $lines [wire_loads] [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an bp bn} {vcmfb_a vcmfb_b} {} $range]]
 }
 
 # The leaf cells are schematics, so they carry the estimated wire loads that the drawn biquad replaces with its

@@ -113,3 +113,20 @@ Common-mode loop margin at a crossing
     moved it by 2 deg, more tail current made it worse (23 deg), and less tail current through the bias alone did
     not help (36.9 deg). Tails and mirror of one unit each, in the same four fingers, gave 51.4 deg there and 77 deg
     or more at the sign-off corners, so the capacitance of the three-unit mirror on vcmfb had set the margin.
+
+Main's window before the filter had settled
+    The main bench measured its tones from 120 ns, 95 ns after tune_ctrl loads the code, on the assumption that
+    the envelope settles with the biquads' ring time of about 10 ns. A record to 400 ns at typical showed
+    otherwise: the bank plates that switch on at the load pull node A's common mode down by 75 mV, and the cmfb
+    brings it back over about 200 ns, with the wanted tone following it (89.7 mV in the old window, 107.2 mV once
+    settled). The rejection read 39.6 dB instead of 43.4 dB. The window now starts at 250 ns, and the bench fails
+    when the wanted tone differs by more than 2% between the window's two halves. The default reltol of ngspice
+    reads the rejection within 0.5 dB of reltol=1e-4 there, at less than half the time, so main uses it.
+
+Operating points at slow_cold
+    At slow_cold every operating point of the filter took gmin stepping, which made each AC run of the extracted
+    filter about five times longer (tune took 1088 s at that corner). The bias block was the cause: its reference
+    input and inner nodes started at zero and the range inverters at the wrong levels. Nodesets for iref and the
+    bias block's inner nodes, from the run of the bias block alone, and for en_b and range_b at the levels of the
+    deck's starting range, remove it (tune at slow_cold: 239 s). The cmfb deck, whose leaf cells are schematics,
+    gets fixed nodesets that hold within 0.1 V at every corner.

@@ -38,11 +38,32 @@ test search-few-runs {the bisection asks for about eight centres, not 64} -body 
     expr {$filter::calls <= 10}
 } -result 1
 
-test search-fewer-codes {the guess from 1/f lands on the pair, so four codes are simulated} -body {
+test search-fewer-codes {the guess from code 32 lands on the pair, so two codes are simulated} -body {
     set filter::asked {}
     filter::search 1 123e6
     lsort -integer [dict keys $filter::asked]
-} -result {0 32 33 63}
+} -result {32 33}
+
+test search-second-guess {a law whose slope is far from the guess's takes a second guess, not a walk} -body {
+    rename filter::centre straight_centre
+    proc filter::centre {range code} {
+        variable asked
+        dict set asked $code 1
+        return [expr {200e6 / (1.0 + $code / 8.0)}]
+    }
+    set filter::asked {}
+    set code [filter::search 0 165e6]
+    set asked [llength [dict keys $filter::asked]]
+    set found [list $code [nearest_by_scan 0 165e6]]
+    rename filter::centre {}
+    rename straight_centre filter::centre
+    list {*}$found [expr {$asked <= 5}]
+} -result {2 2 1}
+
+test search-ends {targets beyond either end of a range give no code, and the end codes are still found} -body {
+    list [filter::search 1 400e6] [filter::search 1 401e6] [filter::search 1 [filter::centre 1 63]] \
+        [filter::search 1 [expr {[filter::centre 1 63] - 1e3}]]
+} -result {0 {} 63 {}}
 
 test search-bent-law {a law far from linear in 1/f still gives the scanned code} -body {
     rename filter::centre straight_centre

@@ -61,17 +61,23 @@ proc filter::centre {range code} {
     return [dict get [response $range $code] centre]
 }
 
-# The code whose centre is nearest the target, or "" where the range does not reach it. The centre falls as the
-# code rises and 1/f is close to linear in the code, as the capacitance is, so the search starts from that guess
-# and walks to the pair of codes that brackets the target.
+# The code whose centre is nearest the target, or "" where the range does not reach it. 1/f is close to linear
+# in the code, as the capacitance is, and rises by about 6.3% of its code-0 value a code in the high range and 7% in
+# the low range on the drawn biquad (5.7 to 7.5% over the corners). So the search guesses from the centre at code
+# 32, guesses again through the two codes simulated where that misses the pair, and walks to the pair of codes that
+# brackets the target.
 proc filter::search {range target} {
-    set top [centre $range 0]
-    set bottom [centre $range 63]
-    if {![measure::reaches $top $bottom $target]} {
-        return ""
-    }
-    set guess [expr {63.0 * (1.0 / $target - 1.0 / $top) / (1.0 / $bottom - 1.0 / $top)}]
+    set slope [expr {$range ? 0.063 : 0.070}]
+    set middle 32
+    set guess [expr {(([centre $range $middle] / $target) * (1.0 + $middle * $slope) - 1.0) / $slope}]
     set low [expr {min(62, max(0, int(floor($guess))))}]
+    if {![measure::reaches [centre $range $low] [centre $range [expr {$low + 1}]] $target]} {
+        set other [expr {$low == $middle ? $low + 1 : $low}]
+        set inverse_middle [expr {1.0 / [centre $range $middle]}]
+        set inverse_other [expr {1.0 / [centre $range $other]}]
+        set guess [expr {$middle + (1.0 / $target - $inverse_middle) * ($other - $middle) / ($inverse_other - $inverse_middle)}]
+        set low [expr {min(62, max(0, int(floor($guess))))}]
+    }
     while {$low > 0 && [centre $range $low] <= $target} {
         incr low -1
     }
@@ -79,6 +85,9 @@ proc filter::search {range target} {
         incr low
     }
     set high [expr {$low + 1}]
+    if {![measure::reaches [centre $range $low] [centre $range $high] $target]} {
+        return ""
+    }
     return [measure::nearest_code [list $low [centre $range $low] $high [centre $range $high]] $target]
 }
 

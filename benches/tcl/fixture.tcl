@@ -49,7 +49,7 @@ proc fixture::solver {} {
     return [list ".options klu"]
 }
 
-# Levels of the bias block alone at this corner: its outputs and the follower replica's source.
+# Levels of the bias block alone at this corner: its outputs, its inner nodes and the reference input
 proc fixture::bias_levels {} {
     variable levels
     if {[info exists levels]} {
@@ -57,29 +57,42 @@ proc fixture::bias_levels {} {
     }
     set lines [list "vdd vdd 0 {vdd}" "iiref vdd iref dc 100u" "vrange range_hi 0 {vdd}" \
         "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"]
-    set names {vcm vb_n vb_p vb_cm vb_sf vg_sf}
-    set control [list .control op]
-    foreach name $names {
-        lappend control "let level_$name = v($name)" "print level_$name"
+    set probes {}
+    foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf iref} {
+        lappend probes $name $name
     }
-    lappend control "let level_follower = v(xbias.follower)" "print level_follower" .endc
+    foreach name {reference feed source tail follower} {
+        lappend probes $name xbias.$name
+    }
+    set control [list .control op]
+    foreach {name node} $probes {
+        lappend control "let level_$name = v($node)" "print level_$name"
+    }
+    lappend control .endc
     set log [sim::run bias_levels [deck $lines $control] bias]
-    set levels [dict create]
-    foreach name [concat $names follower] {
+    set levels [dict create vdd [sim::setting SIGNOFF_VDD]]
+    foreach {name node} $probes {
         dict set levels $name [sim::value $log level_$name]
     }
     return $levels
 }
 
-# .nodeset lines from the bias levels. Without them only gmin stepping finds the operating point, at four times the
-# cost, because the cmfb outputs start far off; at slow_cold it is still needed. Integrator nodes start at vcm, the
-# driver outputs at the follower replica's level, and each cmfb output 40 mV below vb_p, where it rests within
-# 15 mV at every corner.
-proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}}} {
+# .nodeset lines from the bias levels. Integrator nodes start at vcm, the driver outputs at the follower replica's
+# level, and each cmfb output 40 mV below vb_p, where it rests within 15 mV at every corner.
+# The reference input and the bias block's inner nodes need their levels too, and the range inverters their logic
+# levels: without them the operating point at slow_cold takes gmin stepping, at five times the cost.
+proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}} {range 1}} {
     set lines {}
     foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf} {
         lappend lines [format ".nodeset v(%s%s)=%.4f" $prefix $name [dict get $levels $name]]
     }
+    lappend lines [format ".nodeset v(iref)=%.4f" [dict get $levels iref]]
+    foreach name {reference feed source tail follower} {
+        lappend lines [format ".nodeset v(%sxbias.%s)=%.4f" $prefix $name [dict get $levels $name]]
+    }
+    set vdd [dict get $levels vdd]
+    lappend lines [format ".nodeset v(%sen_b)=%.4f" $prefix [expr {$range ? $vdd : 0.0}]] \
+        [format ".nodeset v(%sxbias.range_b)=%.4f" $prefix [expr {$range ? 0.0 : $vdd}]]
     set feedback [expr {[dict get $levels vb_p] - 0.04}]
     foreach {nodes level} [list $integrators [dict get $levels vcm] $feedbacks $feedback \
             $outputs [dict get $levels follower]] {
@@ -90,15 +103,15 @@ proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}}} {
     return $lines
 }
 
-# nodesets for the whole filter of the filter lines below
-proc fixture::filter_nodesets {} {
+# nodesets for the whole filter of the filter lines below, at the range it starts in
+proc fixture::filter_nodesets {{range 1}} {
     set integrators {xdut.gin_p xdut.gin_n xdut.a1p xdut.a1n xdut.a2p xdut.a2n}
     set feedbacks {}
     foreach biquad {xdut.xbq1 xdut.xbq2} {
         lappend integrators $biquad.bp $biquad.bn
         lappend feedbacks $biquad.vcmfb_a $biquad.vcmfb_b
     }
-    return [nodeset_lines [bias_levels] xdut. $integrators $feedbacks {out_p out_n}]
+    return [nodeset_lines [bias_levels] xdut. $integrators $feedbacks {out_p out_n} $range]
 }
 
 # The differential source: two halves of 25 ohm, each driven by its own waveform
@@ -112,9 +125,10 @@ proc fixture::ac_source {} {
     return [source "dc 0 ac 0.5" "dc 0 ac 0.5 180"]
 }
 
-# The filter with its mixer-input load, and the nodesets for its operating point unless the supply starts at zero
-proc fixture::filter {{nodesets 1}} {
-    return [concat [expr {$nodesets ? [filter_nodesets] : {}}] [list \
+# The filter with its mixer-input load, and the nodesets for its operating point at the starting range, or none
+# where the supply starts at zero (range "")
+proc fixture::filter {{range 1}} {
+    return [concat [expr {$range ne "" ? [filter_nodesets $range] : {}}] [list \
         "xdut vdd 0 in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0 kouri_track" \
         "rmixer out_p out_n 1k" \
         "cmixer out_p out_n 1p"]]

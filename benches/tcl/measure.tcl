@@ -325,3 +325,112 @@ proc measure::noise_figure_db {density ohms kelvin} {
     set excess [expr {$density * $density - 4.0 * $boltzmann * $kelvin * $ohms}]
     return [expr {10.0 * log10(1.0 + $excess / (4.0 * $boltzmann * 290.0 * $ohms))}]
 }
+
+# fits and model figures
+
+# Least-squares fit of i = linear * v + cubic * v^3 over |v| <= span. The even terms of a balanced cell fall out,
+# because they are orthogonal to both odd terms on a window that is symmetric about zero.
+proc measure::odd_cubic {volts currents span} {
+    if {[llength $volts] != [llength $currents]} {
+        error "measure: a fit needs equal voltage and current lists"
+    }
+    if {![string is double -strict $span] || $span <= 0} {
+        error "measure: a fit needs a positive span, not $span"
+    }
+    set s2 0.0
+    set s4 0.0
+    set s6 0.0
+    set y1 0.0
+    set y3 0.0
+    set count 0
+    set negative 0
+    set positive 0
+    foreach v $volts i $currents {
+        if {![string is double -strict $v] || ![string is double -strict $i] || [catch {expr {$v * $i}}]} {
+            error "measure: a fit point is not a number: $v $i"
+        }
+        if {abs($v) > $span * (1.0 + 1e-9)} {
+            continue
+        }
+        set v2 [expr {$v * $v}]
+        set s2 [expr {$s2 + $v2}]
+        set s4 [expr {$s4 + $v2 * $v2}]
+        set s6 [expr {$s6 + $v2 * $v2 * $v2}]
+        set y1 [expr {$y1 + $v * $i}]
+        set y3 [expr {$y3 + $v * $v2 * $i}]
+        incr count
+        if {$v < -0.5 * $span} {
+            incr negative
+        } elseif {$v > 0.5 * $span} {
+            incr positive
+        }
+    }
+    if {$count < 5 || $negative < 2 || $positive < 2} {
+        error "measure: a fit needs five points or more, reaching both ends of the span"
+    }
+    set det [expr {$s2 * $s6 - $s4 * $s4}]
+    if {$det <= 0} {
+        error "measure: the fit points do not set a cubic"
+    }
+    return [list [expr {($s6 * $y1 - $s4 * $y3) / $det}] [expr {($s2 * $y3 - $s4 * $y1) / $det}]]
+}
+
+# linear interpolation in log frequency
+proc measure::interpolate {freqs values freq} {
+    set count [llength $freqs]
+    if {$count != [llength $values] || $count < 2} {
+        error "measure: interpolation needs equal lists of two points or more"
+    }
+    if {$freq < [lindex $freqs 0] || $freq > [lindex $freqs end]} {
+        error "measure: $freq Hz lies outside the sweep"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set high [lindex $freqs $i]
+        if {$high >= $freq} {
+            set low [lindex $freqs [expr {$i - 1}]]
+            set share [expr {$high == $low ? 0.0 : log($freq / $low) / log($high / $low)}]
+            set a [lindex $values [expr {$i - 1}]]
+            return [expr {$a + $share * ([lindex $values $i] - $a)}]
+        }
+    }
+}
+
+# the largest |value/reference - 1| in percent, and the index where it lies
+proc measure::worst_error_pct {values references} {
+    if {[llength $values] == 0 || [llength $values] != [llength $references]} {
+        error "measure: an error needs equal lists of values and references"
+    }
+    set worst -1.0
+    set where 0
+    set index 0
+    foreach value $values reference $references {
+        if {![string is double -strict $value] || ![string is double -strict $reference] || $reference == 0} {
+            error "measure: no error of $value against $reference"
+        }
+        set error_pct [expr {100.0 * abs($value / $reference - 1.0)}]
+        if {$error_pct > $worst} {
+            set worst $error_pct
+            set where $index
+        }
+        incr index
+    }
+    return [list $worst $where]
+}
+
+# Input intercept from one two-tone level: each third-order product against the fundamental next to it, the
+# lower of the two intercepts. Amplitudes are in any one unit, the level in dBm.
+proc measure::iip3_dbm {pin_dbm fundamental_low im3_low fundamental_high im3_high} {
+    set intercepts {}
+    foreach fundamental [list $fundamental_low $fundamental_high] im3 [list $im3_low $im3_high] {
+        lappend intercepts [expr {$pin_dbm + ([db $fundamental] - [db $im3]) / 2.0}]
+    }
+    return [worst $intercepts min]
+}
+
+# growth of a product in dB per dB of input between two levels
+proc measure::slope {pin_low level_low pin_high level_high} {
+    if {$pin_high == $pin_low} {
+        error "measure: a slope needs two different input levels"
+    }
+    return [expr {([db $level_high] - [db $level_low]) / ($pin_high - $pin_low)}]
+}

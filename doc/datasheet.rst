@@ -1,0 +1,509 @@
+kouri-track datasheet
+=====================
+
+Description
+-----------
+
+kouri-track is a fourth-order Gm-C tracking band-pass filter for IHP SG13G2, tuned from 50 to 300 MHz. It is placed
+between the LNA and the harmonic-rejection mixer of a digital-TV tuner and rejects the third harmonic band of the
+local oscillator without coils or varactors. Two equal biquads are cascaded. Each is the high-Q biquad with its
+damping transconductor removed, as described in "A 50-300-MHz Low power and High Linear Active RF Tracking Filter
+for Digital TV Tuner ICs", section II.B "Proposed High Quality Factor (Q) Biquad".
+
+Every Gm cell is a differential pair with dynamic source degeneration by four cross-gated triode devices, and has its
+own cross-coupled negative-resistance load that cancels part of its output conductance. The residual conductance of
+each integrator node, mostly the poly sense resistors of its common-mode feedback, sets Q. A 6-bit binary MIM bank at
+every integrator node and a range pin set the centre frequency. The IP draws its bias from a reference current and
+drives the mixer input through source followers. It is built from 1.2 V ``sg13_lv`` MOS devices, ``cap_cmim`` and
+``rppd`` only.
+
+The tuning register ``tune_ctrl`` is a separate block. It takes a range and a code on a clock edge and drives the
+range and code pins of the filter.
+
+Block diagram
+-------------
+
+::
+
+   in_p/in_n   input coupling       biquad 1                          biquad 2            driver          mixer input
+   (50 ohm) --[Cc, R to vcm]--> gm_in --> A ==[Gm3]==> B --> gm_in --> A ==[Gm3]==> B --> source     --> 1 kohm || 1 pF
+                                          ^ cap_bank   | cap_bank          ^                followers      (out_p/out_n)
+                                          +--[Gm4, inputs crossed]<--+     +--[Gm4]<--+
+                                  every integrator node (A, B) has its own cmfb and cap_bank
+
+   bias:       iref --> mirrors (tails, loads, cmfb, driver), replica that sets vcm; range_hi --> en_b
+   tune_ctrl:  clk, rst_n, load, range_d, code_d[5:0] --> range_hi, code[5:0] --> code5 to code0
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 18 12 56
+
+   * - Block
+     - Pin
+     - Direction
+     - Meaning
+   * - kouri_track
+     - vdd, vss
+     - supply
+     - supply and ground
+   * - kouri_track
+     - in_p, in_n
+     - input
+     - differential RF input from the LNA, AC coupled on chip
+   * - kouri_track
+     - out_p, out_n
+     - output
+     - differential output into the mixer input
+   * - kouri_track
+     - iref
+     - input
+     - bias reference current, pushed into the pin
+   * - kouri_track
+     - range_hi
+     - input
+     - high selects the high range, low the low range
+   * - kouri_track
+     - code5 to code0
+     - input
+     - capacitor code, code5 the most significant bit. A higher code gives a lower centre frequency.
+   * - tune_ctrl
+     - clk
+     - input
+     - register clock
+   * - tune_ctrl
+     - rst_n
+     - input
+     - asynchronous reset, active low
+   * - tune_ctrl
+     - load
+     - input
+     - when high, the next rising edge of clk takes range_d and code_d
+   * - tune_ctrl
+     - range_d
+     - input
+     - range to load (1 for the high range)
+   * - tune_ctrl
+     - code_d[5:0]
+     - input
+     - code to load
+   * - tune_ctrl
+     - range_hi
+     - output
+     - to range_hi of kouri_track
+   * - tune_ctrl
+     - code[5:0]
+     - output
+     - to code5 to code0 of kouri_track (code[5] to code5)
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Value
+   * - supply (vdd)
+     - 1.08 to 1.32 V, 1.2 V nominal
+   * - temperature
+     - -20 to 85 C
+   * - reference current (iref)
+     - 100 uA
+   * - source
+     - 50 ohm differential
+   * - load
+     - 1 kohm in parallel with 1 pF, differential (mixer input)
+   * - tune_ctrl clock
+     - 50 MHz
+   * - range and code pins
+     - logic levels of vdd and vss
+
+Every figure is given at the four corners below. Passive devices (MIM capacitors, poly resistors) follow their own
+corner of the kit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Passives
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_hot
+     - ss
+     - 1.08 V
+     - 85 C
+     - high (wcs)
+   * - fast_cold
+     - ff
+     - 1.32 V
+     - -20 C
+     - low (bcs)
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -20 C
+     - high (wcs)
+
+Tuning
+------
+
+Centre frequencies are untrimmed. The centre of a code moves with process, supply and temperature, so the code for a
+channel is fixed per corner. The tables give the code whose whole-filter centre lies nearest the channel at each
+corner, as found by the testbenches' code search. Calibration against a replica biquad is not part of this IP.
+
+The ends of each range below are the centres of one extracted biquad with a gm_in as its next stage, from the tune
+bench of the sign-off run of commit 16645ca (CI, clean clone).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - High range, code 0
+     - High range, code 63
+     - Low range, code 0
+     - Low range, code 63
+   * - typical
+     - 373.3 MHz
+     - 75.1 MHz
+     - 204.3 MHz
+     - 38.2 MHz
+   * - slow_hot
+     - 315.9 MHz
+     - 59.2 MHz
+     - 171.7 MHz
+     - 30.1 MHz
+   * - fast_cold
+     - 433.7 MHz
+     - 94.6 MHz
+     - 239.3 MHz
+     - 48.2 MHz
+   * - slow_cold
+     - 379.9 MHz
+     - 71.6 MHz
+     - 207.5 MHz
+     - 36.4 MHz
+
+The fixed codes for the two channels that the specification names are taken from the select bench (165 MHz) and
+the hd3 bench (100 MHz) of the sign-off run of commit 16645ca. Each entry gives the code and the whole filter's
+centre at that code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 165 MHz, high range
+     - 165 MHz, low range
+     - 100 MHz, high range
+     - 100 MHz, low range
+   * - typical
+     - 20 (163.9 MHz)
+     - 3 (167.3 MHz)
+     - 43 (100.2 MHz)
+     - 15 (99.5 MHz)
+   * - slow_hot
+     - 13 (165.4 MHz)
+     - 0 (169.4 MHz)
+     - 31 (100.3 MHz)
+     - 9 (101.6 MHz)
+   * - fast_cold
+     - 28 (166.2 MHz)
+     - 7 (164.4 MHz)
+     - 58 (100.7 MHz)
+     - 22 (99.6 MHz)
+   * - slow_cold
+     - 19 (164.0 MHz)
+     - 3 (167.4 MHz)
+     - 41 (99.5 MHz)
+     - 14 (100.6 MHz)
+
+Results
+-------
+
+The results below come from the sign-off run of commit 16645ca (CI, clean clone). In the Source column, extracted
+means that the drawn biquad is simulated from its extraction (capacitance only), with the bias block, driver and
+input coupling as schematics with estimated wire loads. Schematic means the cell schematics alone. Where a row is
+taken in both ranges, the entry gives the high range first. Figures taken "at the code nearest F" use the codes
+of the tables above. The stability rows add 40 fixed-seed mismatch samples at slow_hot and at fast_cold, and the Gm
+rows 20 at typical and at fast_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 11 11 11 11 14
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+     - slow_cold
+     - Source
+   * - lowest centre of the low range (MHz)
+     - at most 50
+     - 38.2
+     - 30.1
+     - 48.2
+     - 36.4
+     - extracted
+   * - highest centre of the high range (MHz)
+     - at least 300
+     - 373.3
+     - 315.9
+     - 433.7
+     - 379.9
+     - extracted
+   * - highest low-range centre over lowest high-range centre
+     - at least 1
+     - 2.72
+     - 2.90
+     - 2.53
+     - 2.90
+     - extracted
+   * - largest centre step between adjacent codes (%)
+     - at most 8
+     - 6.37 / 6.95
+     - 7.04 / 7.63
+     - 5.88 / 6.34
+     - 7.05 / 7.67
+     - extracted
+   * - -3 dB bandwidth at the code nearest 165 MHz (MHz)
+     - 10 to 50
+     - 23.4 / 24.7
+     - 28.5 / 29.3
+     - 21.4 / 21.0
+     - 21.6 / 22.7
+     - extracted
+   * - passband gain from the open-circuit source at the code nearest 165 MHz (dB)
+     - none
+     - -9.95 / -10.41
+     - -13.11 / -13.51
+     - -7.84 / -8.04
+     - -8.64 / -9.13
+     - extracted
+   * - Q of each biquad at the code nearest 165 MHz, both ranges
+     - none
+     - 4.24 to 4.48
+     - 3.61 to 3.78
+     - 4.78 to 5.12
+     - 4.60 to 4.85
+     - extracted
+   * - passband gain over the response at three times the centre, code nearest 100 MHz (dB)
+     - at least 30
+     - 43.2 / 42.8
+     - 40.2 / 39.9
+     - 45.2 / 44.9
+     - 44.6 / 44.3
+     - extracted
+   * - whole IP in transient, tone at the centre over the tone at three times it, high range, code nearest 100 MHz (dB)
+     - at least 30
+     - 39.6
+     - 37.8
+     - 45.5
+     - 36.9
+     - extracted
+   * - impulse response, late over early deviation, worst sample, high range
+     - at most 0.1
+     - not taken
+     - 0.00072
+     - 0.0080
+     - not taken
+     - extracted
+   * - Q of each biquad over the mismatch samples, high range
+     - 3.15 to 5.85
+     - not taken
+     - 3.54 to 3.85
+     - 4.74 to 5.24
+     - not taken
+     - extracted
+   * - supply current, high range (mA)
+     - at most 10
+     - 7.45
+     - not taken
+     - not taken
+     - not taken
+     - extracted
+   * - settling after a supply ramp, high range (us)
+     - at most 2
+     - 0.018
+     - 0.018
+     - 0.016
+     - 0.095
+     - extracted
+   * - Gm change of one gm_cell over +-75 mV of differential input (%)
+     - at most 3
+     - 0.54 / 0.54
+     - 0.35 / 0.35
+     - 1.11 / 1.11
+     - 0.35 / 0.35
+     - schematic
+   * - the same, worst mismatch sample, both ranges (%)
+     - at most 3
+     - 1.33
+     - not taken
+     - 2.02
+     - not taken
+     - schematic
+   * - lowest phase margin of the common-mode loops, both ranges, codes 0 and 63 (deg)
+     - at least 45
+     - 83.2
+     - 79.6
+     - 77.5
+     - 82.3
+     - schematic
+   * - noise figure at the code nearest 165 MHz against 50 ohm, estimated from .noise (dB)
+     - at most 20 (stretch)
+     - 38.8 / 42.0
+     - 41.4 / 44.7
+     - 36.9 / 39.7
+     - 37.6 / 40.8
+     - extracted
+
+Every row with a limit is met, except the noise figure, which is a stretch row and gates nothing. The behavioural
+model's figures (its centre frequency against the extracted biquad's, and the filter's IIP3 from a 160 and 170 MHz
+two-tone) and those of tune_ctrl (self-checking testbench, reset test, timing and routing) follow in a later
+revision.
+
+Drawn biquad
+------------
+
+One biquad is drawn in Magic with the kit's device generators and is signed off in its own configuration. The
+figures below come from that configuration in the sign-off run of commit 16645ca, which ends in SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Source
+   * - DRC
+     - no violation
+     - layout
+   * - LVS
+     - 1082 devices and 17 ports match
+     - layout
+   * - area
+     - 0.148 mm2
+     - layout
+   * - wiring capacitance of all nets
+     - 8.0 pF
+     - extracted
+   * - highest centre of the high range, typical / slow_hot / fast_cold / slow_cold
+     - 373.3 / 315.9 / 433.7 / 379.9 MHz
+     - extracted
+
+Low range
+---------
+
+With range_hi low, half B of every Gm cell is switched off together with its load, its negative-resistance load and
+the half-B sense resistors of every common-mode loop. Gm and every node conductance halve together, so Q holds while
+the centre falls to a little over half. The low range covers the bottom of the band and overlaps the high range
+widely, so both ranges reach 100 and 165 MHz at every corner.
+
+The rows of channel selection, harmonic rejection and Gm linearity are taken in both ranges. The noise figure is
+higher in the low range, where every Gm is halved. The stability, start-up, supply-current and whole-IP transient
+rows are taken in the high range only, which is the range that reset selects.
+
+Tuning register
+---------------
+
+``tune_ctrl`` holds the range and the code in one register. While load is high, the rising edge of clk takes
+range_d and code_d, and all seven outputs change on that edge. rst_n low resets the register at once, with no clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Field
+     - Bits
+     - Reset
+     - Meaning
+   * - range_hi
+     - 1
+     - 1 (high range)
+     - range pin of kouri_track
+   * - code
+     - 6
+     - 32
+     - capacitor code, code[5] the most significant bit
+
+Degeneration ratio of the Gm cell
+---------------------------------
+
+The reference design sizes the pair against each triode device at a W/L ratio of 2, where its Gm is flattest ("A
+50-300-MHz Low power and High Linear Active RF Tracking Filter for Digital TV Tuner ICs", section II.B "Gm-cell
+Design"). In this kit the flattest Gm lies near 1.25, which gm_cell and gm_in use. ``make gmratio`` sweeps the
+differential input of gm_cell over +-100 mV at typical, in the high range with the outputs held at vcm, for copies of
+the cell whose triode devices are narrowed for each ratio with the pair unchanged. The figures below come from one
+run of ``make gmratio`` on the gm_cell and bias schematics of commit 632adb4, which are those of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair over triode W/L
+     - Triode W (L = 0.3 um)
+     - Gm at zero input
+     - Gm change over +-75 mV
+     - Tail drain voltage
+   * - 1
+     - 60 um
+     - 2.87 mS
+     - 3.35 %
+     - 0.188 V
+   * - 1.25 (gm_cell)
+     - 48 um
+     - 2.54 mS
+     - 0.54 %
+     - 0.180 V
+   * - 1.5
+     - 40 um
+     - 2.25 mS
+     - 2.11 %
+     - 0.173 V
+   * - 2 (reference design)
+     - 30 um
+     - 1.80 mS
+     - 6.91 %
+     - 0.161 V
+   * - 2.5
+     - 24 um
+     - 1.48 mS
+     - 11.04 %
+     - 0.149 V
+   * - 3
+     - 20 um
+     - 1.24 mS
+     - 14.48 %
+     - 0.139 V
+
+Below 1.25 Gm falls as the input grows, and above it Gm rises.
+
+Plots
+-----
+
+``make plots`` draws the curves below with ``scripts/plots.tcl`` from the spec folder of a sign-off run. Those shown
+come from the sign-off run of commit 16645ca. The Gm curves come from the ``make gmratio`` run above. The model's
+two-tone output spectrum (``twotone_typical.png``) follows with the model's IIP3 bench.
+
+.. figure:: plots/tuning.png
+
+   Centre frequency of one extracted biquad against code, both ranges, at the four corners.
+
+.. figure:: plots/response_165.png
+
+   Whole-filter response at the code nearest 165 MHz in each range, at the four corners (extracted biquads).
+
+.. figure:: plots/gm_ratio.png
+
+   Gm of gm_cell against differential input at typical, normalised to its value at zero input, one curve a ratio.
+
+.. figure:: plots/biquad_layout.png
+
+   The drawn biquad.
