@@ -162,7 +162,7 @@ channel is fixed per corner. The tables give the code whose whole-filter centre 
 corner, as found by the testbenches' code search. Calibration against a replica biquad is not part of this IP.
 
 The ends of each range below are the centres of one extracted biquad with a gm_in as its next stage, from the tune
-bench of the sign-off run of commit 16645ca (CI, clean clone).
+bench of the sign-off run of commit 49ab31a (CI, clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ bench of the sign-off run of commit 16645ca (CI, clean clone).
      - 36.4 MHz
 
 The fixed codes for the two channels that the specification names are taken from the select bench (165 MHz) and
-the hd3 bench (100 MHz) of the sign-off run of commit 16645ca. Each entry gives the code and the whole filter's
+the hd3 bench (100 MHz) of the sign-off run of commit 49ab31a. Each entry gives the code and the whole filter's
 centre at that code.
 
 .. list-table::
@@ -229,7 +229,7 @@ centre at that code.
 Results
 -------
 
-The results below come from the sign-off run of commit 16645ca (CI, clean clone). In the Source column, extracted
+The results below come from the sign-off run of commit 49ab31a (CI, clean clone). In the Source column, extracted
 means that the drawn biquad is simulated from its extraction (capacitance only), with the bias block, driver and
 input coupling as schematics with estimated wire loads. Schematic means the cell schematics alone. Where a row is
 taken in both ranges, the entry gives the high range first. Figures taken "at the code nearest F" use the codes
@@ -305,16 +305,16 @@ rows 20 at typical and at fast_cold.
      - extracted
    * - whole IP in transient, tone at the centre over the tone at three times it, high range, code nearest 100 MHz (dB)
      - at least 30
-     - 39.6
-     - 37.8
-     - 45.5
-     - 36.9
+     - 43.4
+     - 40.7
+     - 43.6
+     - 38.8
      - extracted
    * - impulse response, late over early deviation, worst sample, high range
      - at most 0.1
      - not taken
-     - 0.00072
-     - 0.0080
+     - 0.00090
+     - 0.0108
      - not taken
      - extracted
    * - Q of each biquad over the mismatch samples, high range
@@ -359,6 +359,27 @@ rows 20 at typical and at fast_cold.
      - 77.5
      - 82.3
      - schematic
+   * - model centre against the extracted biquad's, worst of 64 codes in each range (%)
+     - at most 3
+     - 0.58
+     - 0.80
+     - 0.47
+     - 0.66
+     - model, extracted biquad
+   * - IIP3 from a 160 and 170 MHz two-tone at the code nearest 165 MHz, available from the source (dBm)
+     - at least -10
+     - 4.34 / 4.63
+     - 7.59 / 7.36
+     - -0.63 / -0.57
+     - 1.20 / 0.98
+     - model
+   * - the same, stretch
+     - at least 0
+     - met
+     - met
+     - missed
+     - met
+     - model
    * - noise figure at the code nearest 165 MHz against 50 ohm, estimated from .noise (dB)
      - at most 20 (stretch)
      - 38.8 / 42.0
@@ -367,16 +388,23 @@ rows 20 at typical and at fast_cold.
      - 37.6 / 40.8
      - extracted
 
-Every row with a limit is met, except the noise figure, which is a stretch row and gates nothing. The behavioural
-model's figures (its centre frequency against the extracted biquad's, and the filter's IIP3 from a 160 and 170 MHz
-two-tone) and those of tune_ctrl (self-checking testbench, reset test, timing and routing) follow in a later
-revision.
+Every row with a limit is met. The two stretch rows, which gate nothing, are missed: the noise figure everywhere,
+and an IIP3 of 0 dBm at fast_cold by 0.63 dB. The model's figures take their parameters from the gm_cell, gm_in
+and driver schematics and from the extracted biquad at the same corner (see the model's own description in
+``doc/model.rst``). The same two-tone on the transistor filter, run once outside sign-off (``make twotone``), gives
+7.2 and 8.2 dBm at typical and 5.2 and 4.2 dBm at fast_cold in the high and low range, so the model's IIP3 is
+pessimistic by 3 to 6 dB.
+
+After a code change the filter needs about 200 ns to settle. The bank plates that switch pull the common mode of
+the integrator nodes (by 75 mV at typical for a load from code 32 to code 43, from a record of the whole-IP
+transient to 400 ns), and the common-mode loops bring it back over that time, with the passband gain following. The whole-IP transient above loads its code through tune_ctrl and measures from 225 ns after the
+load.
 
 Drawn biquad
 ------------
 
 One biquad is drawn in Magic with the kit's device generators and is signed off in its own configuration. The
-figures below come from that configuration in the sign-off run of commit 16645ca, which ends in SIGNOFF PASS.
+figures below come from that configuration in the sign-off run of commit 49ab31a, which ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -434,6 +462,28 @@ range_d and code_d, and all seven outputs change on that edge. rst_n low resets 
      - 32
      - capacitor code, code[5] the most significant bit
 
+The register is placed and routed with the kit's stock OpenROAD flow (``make flow``) with a 20 ns clock, each output
+loaded with four inverter inputs (12.2 fF), and timed at the slow and the fast corner with a 5% derate. Its
+self-checking testbench loads every code in both ranges, checks holds, resets between edges and resets together with
+a load, and the reset test checks that no output is unknown after reset with the inputs unknown. The figures come
+from the sign-off run of commit 49ab31a.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - testbench and reset test failures
+     - 0
+   * - worst setup slack, slow and fast corners
+     - 12.85 ns
+   * - worst hold slack, slow and fast corners
+     - 0.119 ns
+   * - violations after detailed routing
+     - 0
+   * - cells after place and route
+     - 39, 633 um2
+
 Degeneration ratio of the Gm cell
 ---------------------------------
 
@@ -489,8 +539,7 @@ Plots
 -----
 
 ``make plots`` draws the curves below with ``scripts/plots.tcl`` from the spec folder of a sign-off run. Those shown
-come from the sign-off run of commit 16645ca. The Gm curves come from the ``make gmratio`` run above. The model's
-two-tone output spectrum (``twotone_typical.png``) follows with the model's IIP3 bench.
+come from the sign-off run of commit 49ab31a. The Gm curves come from the ``make gmratio`` run above.
 
 .. figure:: plots/tuning.png
 
@@ -499,6 +548,11 @@ two-tone output spectrum (``twotone_typical.png``) follows with the model's IIP3
 .. figure:: plots/response_165.png
 
    Whole-filter response at the code nearest 165 MHz in each range, at the four corners (extracted biquads).
+
+.. figure:: plots/twotone_typical.png
+
+   Output spectrum of the model at typical, 160 and 170 MHz at -40 dBm a tone, code nearest 165 MHz in each range,
+   from the record of the iip3 bench.
 
 .. figure:: plots/gm_ratio.png
 

@@ -139,10 +139,12 @@ netlists, the plan and the specification, without simulation.
      - CI took 1709 s on an 8-core clean clone before the layout, the model and the faults. ``stable`` recorded
        1000 ns for a ring that decays in about 10 ns, and ``power`` repeated the 5 us start-up transient.
      - misses the 30-minute aim
-     - ``stable`` records 105 ns with its late window from 80 ns after the kick. ``power`` runs its own 200 ns
-       transient from the operating point. The two configurations run side by side, and each whole-filter bench
-       keeps one ngspice open for its code search and its measurements.
-     - elapsed time printed by ``.ci/run``
+     - ``stable`` records 105 ns with its late window from 80 ns after the kick, at a 0.5 ns step with trapezoidal
+       integration, which keeps a ring's amplitude. ``power`` runs its own 200 ns transient from the operating
+       point. The two configurations run side by side, each whole-filter bench keeps one ngspice open for its code
+       search and its measurements, the search starts at code 32, and nodesets for the bias block spare gmin
+       stepping at slow_cold.
+     - elapsed time printed by ``.ci/run``: 1475 s on commit 49ab31a, the model and the logic included
    * - 14
      - Recovering the high reach after extraction by cutting the cmfb compensation capacitors brings back the
        common-mode coupling through Gm3 and Gm4 at slow_cold, which only a schematic bench would show.
@@ -162,8 +164,9 @@ netlists, the plan and the specification, without simulation.
      - faults not a sure catch
      - A fault in a drawn block patches its schematic and the layout script together. Each circuit fault is chosen
        after the healthy figure is known and lands well past its limit at every corner.
-     - the gm_linearity fault (triode devices at the minimum length); the iip3 fault waits for the model
-       (pending ``fault_gm_in_third``)
+     - the gm_linearity fault (triode devices at the minimum length); the iip3 fault (gm_in drawn as a copy of
+       gm_cell with its pair at the minimum length: -17.6 to -27.1 dBm, against +4.3 to +7.4 dBm healthy at
+       those corners and -0.6 dBm at fast_cold)
    * - 17
      - Only stretch rows and rows shown out of reach were to stay in the pending list, so the project's own listed
        cases (the crossing Q spread, the driver budget) could only be closed by deleting them.

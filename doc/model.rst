@@ -139,6 +139,8 @@ parameters taken from the schematic Gm cells and driver and the extracted biquad
      - 1.20 dBm (19)
      - 0.98 dBm (3)
 
+The sign-off run of commit 49ab31a (CI, clean clone) printed the same figures at every corner.
+
 model_f0 (at most 3 %) and iip3 (at least -10 dBm) are met at every corner. The stretch row iip3_stretch (at least
 0 dBm) is missed at fast_cold by 0.63 dB, where the Gm cells bend most (g3 of gm_cell is -1.67 mA/V^3 there
 against -0.65 at typical).
@@ -255,39 +257,39 @@ transient's own error reaches there was not checked.
 Planted fault
 -------------
 
-``tests/faults/gm_in_copied_from_gm_cell.patch`` draws gm_in as a full copy of gm_cell, in its schematic and its
-layout script alike. Gm1 then equals Gm and each biquad's passband gain rises from about 0.76 to about Q. The
-drawn biquad of a patched copy passes ``signoff run signoff/kouri-track-biquad.toml --only drc,lvs``, and the
-iip3 bench on that copy (one corner a run, with the faulty gm_in swept and the faulty biquad extracted) puts the
-intercept 20.9 to 24.3 dB below the healthy one.
+``tests/faults/gm_in_copy_with_short_pair.patch`` draws gm_in as a full copy of gm_cell with its input pair at the
+kit's minimum length (0.13 um instead of 0.3 um), in its schematic and its layout script alike. Gm1 then lies
+above Gm instead of at a sixth of it (3.01 against 2.17 mS at slow_hot), and its third-order term is compressive
+like gm_cell's, so the two add. The drawn biquad of a patched copy passes ``signoff run
+signoff/kouri-track-biquad.toml --only drc,lvs``, and the iip3 bench on that copy (one corner a run, with the
+faulty gm_in swept and the faulty biquad extracted) gives the figures below.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - iip3, healthy
-     - iip3, with the slip
-     - Codes with the slip (high, low)
+     - iip3, with the slip (high / low range)
    * - typical
      - 4.34 dBm
-     - -18.85 dBm
-     - 17, 1
+     - -21.7 / -21.3 dBm
    * - slow_hot
      - 7.36 dBm
-     - -13.51 dBm
-     - 11, none (the low range no longer reaches 165 MHz)
+     - -17.6 dBm / none (the low range no longer reaches 165 MHz)
    * - fast_cold
      - -0.63 dBm
-     - -24.93 dBm
-     - 25, 5
+     - -27.1 / -26.6 dBm
    * - slow_cold
      - 0.98 dBm
-     - -21.32 dBm
-     - 16, 2
+     - -25.5 / -24.9 dBm
 
-At slow_hot the slip leaves iip3 only 3.5 dB below its limit, because the healthy filter is most linear there and
-the larger gm_in loads node A: g_A at the code nearest 165 MHz rises from 0.299 to 0.417 mS, and Q falls from 3.8
-to 3.1.
+A single slip in gm_in did not reach 5 dB below the limit at slow_hot, where the healthy filter is most linear.
+gm_in drawn as a plain copy of gm_cell gave -13.5 dBm there (-18.9 to -24.9 dBm at the other corners). A gm_in made
+as nonlinear as its sizes allow, at its own size, keeps its own intercept near -9.5 dBm, so the slip must raise the
+gain as well. The tail copied from gm_cell gave -7.3 dBm at typical, the triode devices copied -6.7 dBm, the
+triode devices gated from their own side -6.3 dBm and a wider pair -9.8 dBm. Slips in gm_in's connections (the
+pair's sources on the tail, the triode devices left out, their gates swapped) stopped the biquad's operating
+point under KLU with the bench's nodesets, so they could not be a catch.
 
 Tests
 -----

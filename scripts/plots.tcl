@@ -127,39 +127,43 @@ proc response_curves {runs} {
     return $plots
 }
 
-# Two-tone spectrum of the model. The tones at 160 and 170 MHz and their products all lie on multiples of 10 MHz,
-# so a rectangular window of whole 100 ns periods puts every one on a bin with no leakage.
+# Two-tone spectrum of the model from the iip3 bench's record (time, then the differential output of each range
+# at -50 and at -40 dBm a tone, high range first). The tones at 160 and 170 MHz and their products all lie on
+# multiples of 10 MHz, so a rectangular window of the last whole 100 ns puts every one on a bin with no leakage.
 proc twotone_curves {runs} {
     global scratch
-    set folder [file join $runs iip3 typical]
-    set files [lsort [glob -nocomplain -directory $folder twotone_r*.txt]]
-    if {![llength $files]} {
-        fail "$folder holds no twotone_r<range>.txt (time, differential output) record"
+    set file [file join $runs iip3 typical two_tone.txt]
+    if {![file readable $file]} {
+        fail "$file, the iip3 bench's two-tone record, is missing"
+    }
+    set first [lindex [split [string trim [slurp $file]] \n] 0]
+    set columns [llength $first]
+    if {$columns != 3 && $columns != 5} {
+        fail "$file has $columns columns, not time and two levels for one or two ranges"
+    }
+    set rows [measure::read_table $file $columns]
+    set times [measure::column $rows 0]
+    set previous -Inf
+    foreach time $times {
+        if {$time <= $previous} {
+            fail "$file: the time column does not rise at $time s"
+        }
+        set previous $time
     }
     set period 100e-9
     set resolution 10e6
+    set stop [lindex $times end]
+    set start [expr {$stop - $period}]
+    if {$start < [lindex $times 0]} {
+        fail "$file spans less than one 100 ns period"
+    }
     set plots {}
     set top -1000.0
-    foreach file $files {
-        if {![regexp {twotone_r([01])\.txt$} $file -> range]} {
-            fail "$file is not named twotone_r0.txt or twotone_r1.txt"
+    foreach range {1 0} column {2 4} {
+        if {$column >= $columns} {
+            continue
         }
-        set rows [measure::read_table $file 2]
-        set times [measure::column $rows 0]
-        set previous -Inf
-        foreach time $times {
-            if {$time <= $previous} {
-                fail "$file: the time column does not rise at $time s"
-            }
-            set previous $time
-        }
-        set stop [lindex $times end]
-        set count [expr {int(floor(($stop - [lindex $times 0]) / $period * (1.0 + 1e-9)))}]
-        if {$count < 1} {
-            fail "$file spans less than one 100 ns period"
-        }
-        set start [expr {$stop - $count * $period}]
-        set values [measure::column $rows 1]
+        set values [measure::column $rows $column]
         set lines {}
         for {set bin 1} {$bin * $resolution <= 1e9} {incr bin} {
             set freq [expr {$bin * $resolution}]
@@ -183,7 +187,7 @@ proc twotone_curves {runs} {
     set drawn {}
     foreach pair $plots {
         lassign $pair data range
-        set title "[dict get $::range_names $range] range"
+        set title "[dict get $::range_names $range] range, -40 dBm a tone"
         set columns "1:($floor):(0):(\$2 - $floor)"
         lappend drawn "'$data' using $columns with vectors nohead lw 2 [style typical $range] title '$title'"
     }

@@ -22,37 +22,47 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
 
 ## Results
 
-Every figure below comes from a run of `bash .ci/run` on a clean clone of commit eb8673d (1686 s on 8 cores), unless
-a table says otherwise. The biquad is drawn (`layout/biquad.tcl`), and every bench that instantiates it simulates its
-extraction by Magic, capacitance only. The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
-cells of the two probe benches (`cmfb` and the open biquad of `tune`). Corners: typical (tt, 1.2 V, 27 C), slow_hot
-(ss, 1.08 V, 85 C, high passives), fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high
-passives). The stability rows add 40 fixed-seed mismatch samples at fast_cold and at slow_hot, and the project's own
-row gm_linearity_mismatch 20 at typical and at fast_cold.
+Every figure below comes from a run of `bash .ci/run` on a clean clone of commit 49ab31a (1475 s on 8 cores, with
+two more cores' worth of other simulations on the machine), unless a table says otherwise. The biquad is drawn
+(`layout/biquad.tcl`), and every bench that instantiates it simulates its extraction by Magic, capacitance only.
+The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
+cells of the two probe benches (`cmfb` and the open biquad of `tune`) and the blocks that the model's benches fit
+(gm_cell, gm_in, driver). Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, high passives),
+fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high passives). The stability rows
+add 40 fixed-seed mismatch samples at fast_cold and at slow_hot, and the project's own row gm_linearity_mismatch 20
+at typical and at fast_cold.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| tune_low_reach, lowest low-range centre (extracted biquad) | at most 50 MHz | 48.2 MHz | fast_cold |
-| tune_high_reach, highest high-range centre (extracted biquad) | at least 300 MHz | 315.9 MHz | slow_hot |
-| tune_overlap (extracted biquad) | at least 1 | 2.53 | fast_cold |
-| tune_step, largest move between adjacent codes (extracted biquad) | at most 8 % | 7.67 % | slow_cold |
-| select_bw, -3 dB band at the code nearest 165 MHz | 10 to 50 MHz | 20.9 to 29.3 MHz | fast_cold, slow_hot |
-| hd3_reject, third-harmonic rejection near 100 MHz | at least 30 dB | 39.9 dB | slow_hot |
-| stable_decay, late over early impulse response | at most 0.1 | 0.0080 | fast_cold, sample 10 |
-| stable_q, Q of each biquad | 3.15 to 5.85 | 3.55 to 5.29 | slow_hot and fast_cold samples |
-| gm_linearity, Gm change over +-75 mV (gm_cell schematic) | at most 3 % | 1.11 % | fast_cold |
-| gm_linearity_mismatch, the same over 20 samples (project row) | at most 3 % | 2.02 % | fast_cold |
-| supply_current, high range | at most 10 mA | 7.45 mA | typical |
-| main_typical, whole IP in transient | at least 30 dB | 39.5 dB | typical |
-| main_corners, whole IP in transient | at least 30 dB | 37.7 dB | slow_hot |
-| cmfb_phase_margin (leaf-cell probe, schematic) | at least 45 deg | 77.5 deg | fast_cold |
-| startup, settling after the supply ramp | at most 2 us | 0.095 us | slow_cold |
-| tune_high_reach in the drawn biquad's own configuration | at least 300 MHz | 315.9 MHz | slow_hot |
-| noise_figure (stretch, estimated from .noise) | at most 20 dB | 36.9 to 44.7 dB, unmet | slow_hot |
+| Row | Source | Limit | Worst | Where |
+|---|---|---|---|---|
+| tune_low_reach, lowest low-range centre | extracted biquad | at most 50 MHz | 48.2 MHz | fast_cold |
+| tune_high_reach, highest high-range centre | extracted biquad | at least 300 MHz | 315.9 MHz | slow_hot |
+| tune_overlap | extracted biquad | at least 1 | 2.53 | fast_cold |
+| tune_step, largest move between adjacent codes | extracted biquad | at most 8 % | 7.67 % | slow_cold |
+| select_bw, -3 dB band at the code nearest 165 MHz | whole IP, extracted biquads | 10 to 50 MHz | 21.0 to 29.3 MHz | fast_cold, slow_hot |
+| hd3_reject, third-harmonic rejection near 100 MHz | whole IP, extracted biquads | at least 30 dB | 39.9 dB | slow_hot |
+| stable_decay, late over early impulse response | whole IP, extracted biquads | at most 0.1 | 0.0108 | fast_cold, sample 10 |
+| stable_q, Q of each biquad | whole IP, extracted biquads | 3.15 to 5.85 | 3.54 to 5.24 | slow_hot and fast_cold samples |
+| gm_linearity, Gm change over +-75 mV | gm_cell schematic | at most 3 % | 1.11 % | fast_cold |
+| gm_linearity_mismatch, the same over 20 samples (project row) | gm_cell schematic | at most 3 % | 2.02 % | fast_cold |
+| iip3, 160 and 170 MHz two-tone at the code nearest 165 MHz | model | at least -10 dBm | -0.63 dBm | fast_cold |
+| model_f0, model centre against the extracted biquad's, 128 codes | model, extracted biquad | at most 3 % | 0.80 % | slow_hot |
+| supply_current, high range | whole IP, extracted biquads | at most 10 mA | 7.45 mA | typical |
+| main_typical, whole IP with tune_ctrl in transient | whole IP, extracted biquads | at least 30 dB | 43.4 dB | typical |
+| main_corners, the same at every corner | whole IP, extracted biquads | at least 30 dB | 38.8 dB | slow_cold |
+| cmfb_phase_margin | leaf-cell probe, schematic | at least 45 deg | 77.5 deg | fast_cold |
+| startup, settling after the supply ramp | whole IP, extracted biquads | at most 2 us | 0.095 us | slow_cold |
+| logic_bench, failures of the testbench and the reset test | RTL in Icarus | 0 | 0 | |
+| flow_setup, worst setup slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 12.85 ns | |
+| flow_hold, worst hold slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 0.119 ns | |
+| flow_drc, violations after detailed routing | routed tune_ctrl | 0 | 0 | |
+| tune_high_reach in the drawn biquad's own configuration | extracted biquad | at least 300 MHz | 315.9 MHz | slow_hot |
+| iip3_stretch (stretch) | model | at least 0 dBm | -0.63 dBm, unmet | fast_cold |
+| noise_figure (stretch, estimated from .noise) | whole IP, extracted biquads | at most 20 dB | 36.9 to 44.7 dB, unmet | slow_hot |
 
-The drawn biquad's configuration shows DRC 0 and an LVS match and ends in SIGNOFF PASS. Both planted faults of
-this stage are caught: the triode devices at the minimum length move gm_linearity far past 3%, and the via left out
-of Gm3's output fails LVS.
+Both configurations end in SIGNOFF PASS. The drawn biquad's configuration shows DRC 0 and an LVS match. The four
+planted faults are caught: the triode devices at the minimum length move gm_linearity far past 3%, gm_in drawn as
+a copy of gm_cell with its pair at the minimum length drops the model's iip3 to -17.6 dBm or lower at every corner, the via left out of Gm3's output fails LVS,
+and a reset code written as 31 fails the logic bench.
 
 The tune bench gives the centre at both ends of each range, for one biquad with a gm_in as its next stage. The
 extracted figures come from the same run, the schematic ones from `signoff sim signoff/kouri-track.toml tune
@@ -65,20 +75,40 @@ extracted figures come from the same run, the schematic ones from `signoff sim s
 | fast_cold | 433.7 / 94.6 MHz | 531.6 / 97.3 MHz | 239.3 / 48.2 MHz | 307.0 / 49.9 MHz |
 | slow_cold | 379.9 / 71.6 MHz | 466.7 / 73.4 MHz | 207.5 / 36.4 MHz | 265.8 / 37.5 MHz |
 
-Extraction lowers the top of each range by about 19% against the schematic, which no longer carries estimated wire loads inside the biquad, mostly through the bank. At the code nearest 165 MHz the
-biquads' Q (select, extracted) lies between 3.60 (slow_hot) and 5.10 (fast_cold), and 4.25 to 4.50 at typical. Q follows Gm while most of the residual conductance is rppd,
-which follows neither process nor temperature, so Q is lowest at slow_hot. The tightest headroom is 0.146 V on a Gm-cell tail (fast_cold), 0.369 V across a PMOS load (slow_cold) and 0.283 V on a driver sink (fast_cold).
+Extraction lowers the top of each range by about 19% against the schematic, mostly through the bank. At the code
+nearest 165 MHz the biquads' Q (select, extracted) lies between 3.61 (slow_hot) and 5.12 (fast_cold). Q follows Gm
+while most of the residual conductance is rppd, which follows neither process nor temperature, so Q is lowest at
+slow_hot.
 
-The rows of the model (model_f0, iip3), of the logic (logic_bench, flow_setup, flow_hold, flow_drc), two of the
-four planted faults and the unmet stretch rows are open, and CI takes 28 to 30 minutes on 8 cores, more than the
-24 minutes budgeted for this stage. `signoff/pending` lists each with its reason, and CI prints
-that list. The crossings of the ranges are in `doc/crossings.rst`.
+The model (`model/kouri_track.va`, described in `doc/model.rst`) takes Gm and its third-order term from DC sweeps of
+gm_cell and gm_in, the driver's gain from its AC run, and the capacitance and residual conductance of nodes A and B
+from the extracted biquad at every code of both ranges, all at the corner in use.
 
-The curves of the datasheet, at typical from the same run, with the biquad extracted (`make plots` draws them):
+| Corner | model_f0 (worst code) | iip3, high range (code) | iip3, low range (code) | main rej3 | main wanted tone |
+|---|---|---|---|---|---|
+| typical | 0.58 % (high, 23) | 4.34 dBm (20) | 4.63 dBm (3) | 43.4 dB | 107.2 mV |
+| slow_hot | 0.80 % (high, 20) | 7.59 dBm (13) | 7.36 dBm (1) | 40.7 dB | 82.5 mV |
+| fast_cold | 0.47 % (high, 28) | -0.63 dBm (28) | -0.57 dBm (7) | 43.6 dB | 111.1 mV |
+| slow_cold | 0.66 % (high, 17) | 1.20 dBm (19) | 0.98 dBm (3) | 38.8 dB | 121.5 mV |
 
-![centre frequency against code](doc/plots/tuning_typical.png)
+The same two-tone on the transistors (`make twotone`, extracted biquads, one run, recorded in `doc/model.rst`)
+gives 7.2 and 8.2 dBm at typical and 5.2 and 4.2 dBm at fast_cold in the high and low range, so the model reads
+3 to 6 dB low. main measures 250 ns after reset, about 225 ns after tune_ctrl loads the code: the bank plates that
+switch at the load kick the nodes' common mode, and the cmfb takes about 200 ns to bring it back
+(`doc/failures.rst`).
 
-![filter response](doc/plots/response_typical.png)
+The unmet stretch rows, the crossing Q spread and the driver's budgets stay listed in `signoff/pending`, and CI prints
+that list. The crossings of the ranges are in `doc/crossings.rst`, the datasheet in `doc/datasheet.rst`.
+
+The curves of the datasheet come from the same run (`make plots` draws them, the Gm curves from `make gmratio`):
+
+![centre frequency against code](doc/plots/tuning.png)
+
+![filter response at the code nearest 165 MHz](doc/plots/response_165.png)
+
+![model two-tone spectrum](doc/plots/twotone_typical.png)
+
+![Gm against differential input for pair-to-triode ratios](doc/plots/gm_ratio.png)
 
 ## Layout
 
@@ -118,14 +148,19 @@ same edge, and resets to the high range and code 32.
 
 ## Building and testing
 
-The tools are those of the machine: ngspice 45, Icarus Verilog with its `ivlng` d_cosim library, Magic, netgen,
-KLayout, tclsh 8.6, GNU make and the project's sign-off command `signoff`. The IHP SG13G2 PDK is taken from
-`$PDK_ROOT`. gnuplot and KLayout draw the plots and are needed for nothing else in CI.
+The tools are those of the machine: ngspice 45, OpenVAF, Icarus Verilog with its `ivlng` d_cosim library, Magic,
+netgen, KLayout, OpenROAD with OpenROAD-flow-scripts (`$FLOW_HOME`, platform ihp-sg13g2), Yosys, tclsh 8.6, GNU make
+and the project's sign-off command `signoff`. The IHP SG13G2 PDK is taken from `$PDK_ROOT`. gnuplot and KLayout draw
+the plots and are needed for nothing else in CI.
 
 | Command | What it does |
 |---|---|
-| `make` | builds tune_ctrl and the layout and runs every bench once at the typical corner, leaving the table in `build/signoff/kouri-track.sim.*/spec/table.md` |
+| `make` | builds tune_ctrl, the layout and the model and runs every bench once at the typical corner, leaving the table in `build/signoff/kouri-track.sim.*/spec/table.md` |
 | `make layout` | draws the biquad in Magic into `build/layout/biquad.gds` |
+| `make model` | compiles the Verilog-A model with OpenVAF into `build/model/kouri_track.osdi` |
+| `make flow` | places and routes tune_ctrl with the kit's stock OpenROAD flow into `build/flow` |
+| `make twotone` | the model's two-tone on the transistor filter at typical and fast_cold, outside CI |
+| `make gmratio` | Gm against differential input for pair-to-triode ratios from 1 to 3, outside CI |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make crossings-stable` | the stability rows with 40 samples at two crossings, outside CI |
 | `make plates` | the off plate levels of the bank under a -10 dBm tone pair at slow_cold, outside CI |
@@ -133,8 +168,9 @@ KLayout, tclsh 8.6, GNU make and the project's sign-off command `signoff`. The I
 | `make test` | the unit tests of the project's measurement code (`tests/*.test`), then `signoff run` on both configurations in `signoff/`, side by side |
 | `bash .ci/run` | installs what CI needs, runs `make test`, prints the open items, the elapsed time and a closing count |
 
-`signoff` is the sign-off of this IP. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in
-`signoff/pending` the run ends with SIGNOFF OPEN. `signoff/kouri-track.toml` holds every row of the specification
+`signoff` is the sign-off of this IP. Only a run whose last line is SIGNOFF PASS is signed off. While a row of the
+specification stands in `signoff/pending` the run ends with SIGNOFF OPEN. The project's own listed cases in that file
+(unmet stretch rows, the crossing Q spread, the driver's budgets) hold no row open. `signoff/kouri-track.toml` holds every row of the specification
 on the models of the blocks, with the drawn biquad extracted. `signoff/kouri-track-biquad.toml` is the drawn
 biquad's own: DRC, LVS, extraction and the high reach on the extracted biquad. In both, the tune bench lists only
 the biquad, because its rows are the biquad's. Its bias block, the next stage's gm_in and the leaf cells of its open
@@ -142,6 +178,9 @@ biquad come into its decks from their schematics in `cells/`.
 
 Each whole-filter bench keeps one ngspice open for its code search and its measurements, because expanding the
 kit's models takes about 13 s a run, and starts its operating point from nodesets taken from the bias block alone.
+The `logic` bench runs the self-checking testbench and the reset test of tune_ctrl in Icarus, and the `flow` bench
+runs `flow/flow.tcl`, which places and routes tune_ctrl with a 20 ns clock and times the routed block at the slow and
+the fast corner.
 
 ## Layout of the repository
 
@@ -149,9 +188,11 @@ kit's models takes about 13 s a run, and starts its operating point from nodeset
 |---|---|
 | `cells/` | one SPICE subcircuit a block: gm_cell, gm_in, cmfb, cap_bank, biquad, bias, driver, kouri_track |
 | `rtl/` | tune_ctrl in SystemVerilog |
+| `model/` | the Verilog-A model of the filter |
+| `flow/` | the OpenROAD flow script of tune_ctrl, its configuration and constraints |
 | `layout/` | the Magic scripts of the drawn biquad |
-| `benches/` | ngspice decks, and Tcl benches that search codes and measure the whole filter (`benches/tcl/`) |
+| `benches/` | ngspice decks, Tcl benches that search codes and measure the whole filter (`benches/tcl/`), the model's benches and the testbenches of tune_ctrl (`benches/logic/`) |
 | `signoff/` | the two configurations, the exact copies of the locked limits and the open items |
 | `tests/` | tcltest cases of the measurement code; their inputs are in `tests/cases/`, the planted faults in `tests/faults/` |
-| `doc/` | the design review, the design failures, the crossings and the datasheet plots |
+| `doc/` | the datasheet, the model, the design review, the design failures, the crossings and the plots |
 | `scripts/` | the plot scripts |
