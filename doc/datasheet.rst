@@ -162,7 +162,7 @@ channel is fixed per corner. The tables give the code whose whole-filter centre 
 corner, as found by the testbenches' code search. Calibration against a replica biquad is not part of this IP.
 
 The ends of each range below are the centres of one extracted biquad with a gm_in as its next stage, from the tune
-bench of the sign-off run of commit 49ab31a (CI, clean clone).
+bench of the sign-off run of commit a2de667 (CI, clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -194,7 +194,7 @@ bench of the sign-off run of commit 49ab31a (CI, clean clone).
      - 36.4 MHz
 
 The fixed codes for the two channels that the specification names are taken from the select bench (165 MHz) and
-the hd3 bench (100 MHz) of the sign-off run of commit 49ab31a. Each entry gives the code and the whole filter's
+the hd3 bench (100 MHz) of the sign-off run of commit a2de667. Each entry gives the code and the whole filter's
 centre at that code.
 
 .. list-table::
@@ -229,7 +229,7 @@ centre at that code.
 Results
 -------
 
-The results below come from the sign-off run of commit 49ab31a (CI, clean clone). In the Source column, extracted
+The results below come from the sign-off run of commit a2de667 (CI, clean clone). In the Source column, extracted
 means that the drawn biquad is simulated from its extraction (capacitance only), with the bias block, driver and
 input coupling as schematics with estimated wire loads. Schematic means the cell schematics alone. Where a row is
 taken in both ranges, the entry gives the high range first. Figures taken "at the code nearest F" use the codes
@@ -404,7 +404,7 @@ Drawn biquad
 ------------
 
 One biquad is drawn in Magic with the kit's device generators and is signed off in its own configuration. The
-figures below come from that configuration in the sign-off run of commit 49ab31a, which ends in SIGNOFF PASS.
+figures below come from that configuration in the sign-off run of commit a2de667, which ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +466,7 @@ The register is placed and routed with the kit's stock OpenROAD flow (``make flo
 loaded with four inverter inputs (12.2 fF), and timed at the slow and the fast corner with a 5% derate. Its
 self-checking testbench loads every code in both ranges, checks holds, resets between edges and resets together with
 a load, and the reset test checks that no output is unknown after reset with the inputs unknown. The figures come
-from the sign-off run of commit 49ab31a.
+from the sign-off run of commit a2de667.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +539,7 @@ Plots
 -----
 
 ``make plots`` draws the curves below with ``scripts/plots.tcl`` from the spec folder of a sign-off run. Those shown
-come from the sign-off run of commit 49ab31a. The Gm curves come from the ``make gmratio`` run above.
+come from the sign-off run of commit a2de667. The Gm curves come from the ``make gmratio`` run above.
 
 .. figure:: plots/tuning.png
 

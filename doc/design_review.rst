@@ -144,7 +144,7 @@ netlists, the plan and the specification, without simulation.
        point. The two configurations run side by side, each whole-filter bench keeps one ngspice open for its code
        search and its measurements, the search starts at code 32, and nodesets for the bias block spare gmin
        stepping at slow_cold.
-     - elapsed time printed by ``.ci/run``: 1475 s on commit 49ab31a, the model and the logic included
+     - elapsed time printed by ``.ci/run``: 1371 s on commit a2de667, the model and the logic included
    * - 14
      - Recovering the high reach after extraction by cutting the cmfb compensation capacitors brings back the
        common-mode coupling through Gm3 and Gm4 at slow_cold, which only a schematic bench would show.

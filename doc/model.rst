@@ -139,7 +139,7 @@ parameters taken from the schematic Gm cells and driver and the extracted biquad
      - 1.20 dBm (19)
      - 0.98 dBm (3)
 
-The sign-off run of commit 49ab31a (CI, clean clone) printed the same figures at every corner.
+The sign-off run of commit a2de667 (CI, clean clone) printed the same figures at every corner.
 
 model_f0 (at most 3 %) and iip3 (at least -10 dBm) are met at every corner. The stretch row iip3_stretch (at least
 0 dBm) is missed at fast_cold by 0.63 dB, where the Gm cells bend most (g3 of gm_cell is -1.67 mA/V^3 there

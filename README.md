@@ -22,8 +22,8 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
 
 ## Results
 
-Every figure below comes from a run of `bash .ci/run` on a clean clone of commit 49ab31a (1475 s on 8 cores, with
-two more cores' worth of other simulations on the machine), unless a table says otherwise. The biquad is drawn
+Every figure below comes from a run of `bash .ci/run` on a clean clone of commit a2de667 (1371 s on 8 cores), unless
+a table says otherwise. The biquad is drawn
 (`layout/biquad.tcl`), and every bench that instantiates it simulates its extraction by Magic, capacitance only.
 The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
 cells of the two probe benches (`cmfb` and the open biquad of `tune`) and the blocks that the model's benches fit
