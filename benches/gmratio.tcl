@@ -107,14 +107,17 @@ set bounds [dict create]
 foreach ratio $ratios {
     dict set bounds $ratio [list 0.1 [expr {$vdd - 0.1}]]
 }
-for {set iteration 0} {$iteration < 16} {incr iteration} {
+proc middle_alters {ratios bounds} {
     set commands {}
     foreach ratio $ratios {
-        set name [label $ratio]
         lassign [dict get $bounds $ratio] low high
-        lappend commands "alter vcmfb_$name dc=[expr {0.5 * ($low + $high)}]"
+        lappend commands "alter vcmfb_[label $ratio] dc=[expr {0.5 * ($low + $high)}]"
     }
-    lappend commands op
+    return [concat $commands op]
+}
+
+for {set iteration 0} {$iteration < 16} {incr iteration} {
+    set commands [middle_alters $ratios $bounds]
     foreach ratio $ratios {
         set name [label $ratio]
         lappend commands "let sum_$name = i(voutp_$name) + i(voutn_$name)" "print sum_$name"
@@ -130,13 +133,7 @@ for {set iteration 0} {$iteration < 16} {incr iteration} {
         }
     }
 }
-set commands {}
-foreach ratio $ratios {
-    set name [label $ratio]
-    lassign [dict get $bounds $ratio] low high
-    lappend commands "alter vcmfb_$name dc=[expr {0.5 * ($low + $high)}]"
-}
-lappend commands op
+set commands [middle_alters $ratios $bounds]
 foreach ratio $ratios {
     set name [label $ratio]
     lappend commands "let tail_$name = v(x$name.xa.tail)" "print tail_$name"

@@ -89,19 +89,19 @@ Benches
 biquad at all 64 codes of both ranges, and then runs one AC sweep of 128 model instances, one for each code and
 range. It prints ``f0_err_pct``, the largest ``|f0_model/f0_biquad - 1| * 100`` over all 128, and the range and code
 where it lies, with the figures below for the datasheet. The extracted biquad costs one operating point a code,
-about 1 s. In the low range half B of every cell floats and an operating point from the bias nodesets alone needs
-gmin stepping (5 to 7 s), so the bench writes out the first operating point of each range and restarts its
-ngspice with a nodeset at every node. A corner takes about 130 operating points of the biquad and 151 to 180 s
-of the bench's own time on one core.
+about 1 s. Each range has an ngspice of its own, whose nodesets hold the range inverters at that range's levels,
+because with the other range's levels the operating point needs gmin stepping (5 to 7 s). A corner takes about
+130 operating points of the biquad and 151 to 180 s of the bench's own time on one core (CI run on a2de667: 201 to
+221 s with the machine full).
 
 ``iip3`` (command bench, every corner) finds the code nearest 165 MHz on the extracted biquad in each range that
-reaches it, takes the parameters in the same way at that code, and runs the model in a transient with tones at
-160 and 170 MHz, equal at the source. Levels are available power from the 50 ohm differential source, -50 and
--40 dBm a tone. Both third-order products (150 and 180 MHz) must grow by 2.5 to 3.5 dB per dB between the two
-levels, or the bench fails. The intercept is taken at -50 dBm, from each product against the tone beside it, and
-the lower of the two counts. The transient runs at a fixed 50 ps step, because a step that follows the
-truncation error mixes the tones into products near -90 dBc, above the model's own at these levels. A corner takes
-32 to 45 s.
+reaches it, with the whole filter's search, takes the parameters in the same way at that code, and runs the model in
+a transient with tones at 160 and 170 MHz, equal at the source. Levels are available power from the 50 ohm
+differential source, -50 and -40 dBm a tone. Both third-order products (150 and 180 MHz) must grow by 2.5 to 3.5 dB
+per dB between the two levels, or the bench fails. The intercept is taken at -50 dBm, from each product against the
+tone beside it, and the lower of the two counts. The transient runs at a fixed 50 ps step, because a step that
+follows the truncation error mixes the tones into products near -90 dBc, above the model's own at these levels. A
+corner takes 32 to 45 s.
 
 Results
 -------

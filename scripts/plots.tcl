@@ -57,7 +57,7 @@ proc style {corner range} {
 # centre against code
 
 proc tuning_curves {runs} {
-    global corners scratch
+    global corners
     set plots {}
     foreach corner $corners {
         foreach range {1 0} {
@@ -70,13 +70,19 @@ proc tuning_curves {runs} {
                 }
                 lappend lines "$code [expr {[lindex $result 3] / 1e6}]"
             }
-            set data [file join $scratch tune_${corner}_$range.dat]
-            write $data $lines
-            set title "$corner, [dict get $::range_names $range]"
-            lappend plots "'$data' with lines lw 1.5 [style $corner $range] title '$title'"
+            lappend plots [curve tune_${corner}_$range $lines $corner $range ""]
         }
     }
     return $plots
+}
+
+# one corner's curve of a range: its data file, and the plot clause that draws it
+proc curve {name lines corner range suffix} {
+    global scratch
+    set data [file join $scratch $name.dat]
+    write $data $lines
+    set title "$corner, [dict get $::range_names $range]$suffix"
+    return "'$data' with lines lw 1.5 [style $corner $range] title '$title'"
 }
 
 # whole-filter response at the code nearest 165 MHz
@@ -101,7 +107,7 @@ proc select_codes {folder} {
 }
 
 proc response_curves {runs} {
-    global corners scratch
+    global corners
     set plots {}
     foreach range {1 0} {
         foreach corner $corners {
@@ -118,10 +124,7 @@ proc response_curves {runs} {
                 }
                 lappend lines "[expr {[lindex $row 0] / 1e6}] $level"
             }
-            set data [file join $scratch response_${corner}_$range.dat]
-            write $data $lines
-            set title "$corner, [dict get $::range_names $range], code $code"
-            lappend plots "'$data' with lines lw 1.5 [style $corner $range] title '$title'"
+            lappend plots [curve response_${corner}_$range $lines $corner $range ", code $code"]
         }
     }
     return $plots

@@ -60,6 +60,15 @@ test search-second-guess {a law whose slope is far from the guess's takes a seco
     list {*}$found [expr {$asked <= 5}]
 } -result {2 2 1}
 
+test search-other-centre {a search given another centre command asks it, and not the whole filter} -body {
+    proc other_centre {range code} {
+        return [expr {300e6 / (1.0 + $code / 10.0)}]
+    }
+    set filter::calls 0
+    set code [filter::search 1 100e6 ::other_centre]
+    list $code $filter::calls
+} -result {20 0}
+
 test search-ends {targets beyond either end of a range give no code, and the end codes are still found} -body {
     list [filter::search 1 400e6] [filter::search 1 401e6] [filter::search 1 [filter::centre 1 63]] \
         [filter::search 1 [expr {[filter::centre 1 63] - 1e3}]]

@@ -65,30 +65,30 @@ proc filter::centre {range code} {
 # in the code, as the capacitance is, and rises by about 6.3% of its code-0 value a code in the high range and 7% in
 # the low range on the drawn biquad (5.7 to 7.5% over the corners). So the search guesses from the centre at code
 # 32, guesses again through the two codes simulated where that misses the pair, and walks to the pair of codes that
-# brackets the target.
-proc filter::search {range target} {
+# brackets the target. centre gives the centre of a range and code: the whole filter's unless another is named.
+proc filter::search {range target {centre ::filter::centre}} {
     set slope [expr {$range ? 0.063 : 0.070}]
     set middle 32
-    set guess [expr {(([centre $range $middle] / $target) * (1.0 + $middle * $slope) - 1.0) / $slope}]
+    set guess [expr {(([$centre $range $middle] / $target) * (1.0 + $middle * $slope) - 1.0) / $slope}]
     set low [expr {min(62, max(0, int(floor($guess))))}]
-    if {![measure::reaches [centre $range $low] [centre $range [expr {$low + 1}]] $target]} {
+    if {![measure::reaches [$centre $range $low] [$centre $range [expr {$low + 1}]] $target]} {
         set other [expr {$low == $middle ? $low + 1 : $low}]
-        set inverse_middle [expr {1.0 / [centre $range $middle]}]
-        set inverse_other [expr {1.0 / [centre $range $other]}]
+        set inverse_middle [expr {1.0 / [$centre $range $middle]}]
+        set inverse_other [expr {1.0 / [$centre $range $other]}]
         set guess [expr {$middle + (1.0 / $target - $inverse_middle) * ($other - $middle) / ($inverse_other - $inverse_middle)}]
         set low [expr {min(62, max(0, int(floor($guess))))}]
     }
-    while {$low > 0 && [centre $range $low] <= $target} {
+    while {$low > 0 && [$centre $range $low] <= $target} {
         incr low -1
     }
-    while {$low < 62 && [centre $range [expr {$low + 1}]] > $target} {
+    while {$low < 62 && [$centre $range [expr {$low + 1}]] > $target} {
         incr low
     }
     set high [expr {$low + 1}]
-    if {![measure::reaches [centre $range $low] [centre $range $high] $target]} {
+    if {![measure::reaches [$centre $range $low] [$centre $range $high] $target]} {
         return ""
     }
-    return [measure::nearest_code [list $low [centre $range $low] $high [centre $range $high]] $target]
+    return [measure::nearest_code [list $low [$centre $range $low] $high [$centre $range $high]] $target]
 }
 
 # {range code} for every range that reaches the target, with a note for each one that does not

@@ -127,20 +127,11 @@ proc measure::nearest_index {values target} {
 }
 
 proc measure::magnitude_at {freqs mags freq} {
-    set count [llength $freqs]
-    if {$freq < [lindex $freqs 0] || $freq > [lindex $freqs end]} {
-        error "measure: $freq Hz lies outside the sweep"
+    set levels {}
+    foreach mag $mags {
+        lappend levels [db $mag]
     }
-    for {set i 1} {$i < $count} {incr i} {
-        set high [lindex $freqs $i]
-        if {$high >= $freq} {
-            set low [lindex $freqs [expr {$i - 1}]]
-            set share [expr {$high == $low ? 0.0 : log($freq / $low) / log($high / $low)}]
-            set a [db [lindex $mags [expr {$i - 1}]]]
-            set b [db [lindex $mags $i]]
-            return [expr {pow(10.0, ($a + $share * ($b - $a)) / 20.0)}]
-        }
-    }
+    return [expr {pow(10.0, [interpolate $freqs $levels $freq] / 20.0)}]
 }
 
 # codes and centres

@@ -117,35 +117,14 @@ proc model::biquad_deck {range nodesets} {
     return [concat $lines $nodesets [fixture::solver]]
 }
 
-# In the low range half B of every cell floats, and an operating point from the bias nodesets alone needs gmin
-# stepping (5 to 7 s). So the first operating point of each range is written out, and the session restarts with
-# a nodeset at every node, which brings each later one to about 1 s.
+# one session a range, whose nodesets hold the range inverters at that range's levels
 proc model::biquad_start {range} {
     variable session_range
-    set nodesets [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} {xbq.vcmfb_a xbq.vcmfb_b}]
-    set name biquad_r$range
-    sim::start $name [fixture::deck [biquad_deck $range $nodesets]] {bias gm_in}
-    sim::send [list op "wrnodev $name.nodes"]
+    set nodesets [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} \
+        {xbq.vcmfb_a xbq.vcmfb_b} {} $range]
     sim::stop
-
-    set solved {}
-    foreach line [split [read_file [file join [sim::folder] $name.nodes]] \n] {
-        if {[regexp {^\.ic\s+v\((\S+)\)\s*=\s*(\S+)$} $line -> node level]} {
-            lappend solved ".nodeset v($node)=$level"
-        }
-    }
-    if {[llength $solved] < 100} {
-        error "model: the operating point of the [filter::range_name $range] range wrote [llength $solved] nodes"
-    }
-    sim::start $name [fixture::deck [biquad_deck $range $solved]] {bias gm_in}
+    sim::start biquad_r$range [fixture::deck [biquad_deck $range $nodesets]] {bias gm_in}
     set session_range $range
-}
-
-proc model::read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # Centre of one code from the response of node A to the gm_in gates (Z21/Z11, nodes A and B open), and the
@@ -182,24 +161,9 @@ proc model::centre {range code} {
     return [dict get [nodes $range $code] centre]
 }
 
-# The code nearest the target on the extracted biquad, or "" where the range does not reach it. As in the whole
-# filter's search, the guess comes from 1/f linear in the code, and the walk ends at the pair that brackets it.
+# the code nearest the target on the extracted biquad, or "" where the range does not reach it
 proc model::search {range target} {
-    set top [centre $range 0]
-    set bottom [centre $range 63]
-    if {![measure::reaches $top $bottom $target]} {
-        return ""
-    }
-    set guess [expr {63.0 * (1.0 / $target - 1.0 / $top) / (1.0 / $bottom - 1.0 / $top)}]
-    set low [expr {min(62, max(0, int(floor($guess))))}]
-    while {$low > 0 && [centre $range $low] <= $target} {
-        incr low -1
-    }
-    while {$low < 62 && [centre $range [expr {$low + 1}]] > $target} {
-        incr low
-    }
-    set high [expr {$low + 1}]
-    return [measure::nearest_code [list $low [centre $range $low] $high [centre $range $high]] $target]
+    return [filter::search $range $target ::model::centre]
 }
 
 # model
