@@ -23,9 +23,9 @@ rsp sp inp 25
 rsn sn inn 25
 
 * biquad, gm4 with its inputs crossed
-xgm1 vdd 0 inp inn ap an vcmfb_ga vb_n vb_p en_b gm_in
-xgm3 vdd 0 ap an bp bn vcmfb_gb vb_n vb_p en_b gm_cell
-xgm4 vdd 0 bn bp ap an vcmfb_ga vb_n vb_p en_b gm_cell
+xgm1 vdd 0 inp inn ap an vcmfb_ga vb_n en_b gm_in
+xgm3 vdd 0 ap an bp bn vcmfb_gb vb_n en_b gm_cell
+xgm4 vdd 0 bn bp ap an vcmfb_ga vb_n en_b gm_cell
 xcma vdd 0 ap an vcm vcmfb_da vb_cm en_b cmfb
 xcmb vdd 0 bp bn vcm vcmfb_db vb_cm en_b cmfb
 xbanka vdd 0 ap an b5 b4 b3 b2 b1 b0 cap_bank
@@ -67,7 +67,7 @@ xwb1 xbankb.s1 0 cparasitic c=10f
 xwb0 xbankb.s0 0 cparasitic c=10f
 
 * next stage on node a, its outputs held at vcm
-xnext vdd 0 ap an qp qn vb_p vb_n vb_p en_b gm_in
+xnext vdd 0 ap an qp qn vb_p vb_n en_b gm_in
 vqp qp cm dc 0
 vqn qn cm dc 0
 

@@ -32,7 +32,7 @@ vgm_sense_p gm_feed_p gm_inp 0
 vgm_sense_n gm_feed_n gm_inn 0
 ehold_p gm_outp 0 vcm 0 1
 ehold_n gm_outn 0 vcm 0 1
-xgm_in vdd_gm 0 gm_inp gm_inn gm_outp gm_outn vb_p vb_n vb_p en_b gm_in
+xgm_in vdd_gm 0 gm_inp gm_inn gm_outp gm_outn vb_p vb_n en_b gm_in
 
 .control
 op

@@ -17,7 +17,7 @@ voutp outp cm 0
 voutn outn cm 0
 vcmfb vcmfb 0 0.6
 
-xdut vdd 0 inp inn outp outn vcmfb bias_n bias_p en_b gm_cell
+xdut vdd 0 inp inn outp outn vcmfb bias_n en_b gm_cell
 
 .control
 * tight tolerances, because the figure is a numerical derivative of the output current
@@ -31,6 +31,7 @@ let low = 0
 let high = 0
 let mid = 0
 let tail_vds = 0
+let tail_ratio = 0
 let load_vsd = 0
 let vcmfb_level = 0
 
@@ -57,6 +58,8 @@ while const.range < 2
   alter vcmfb dc = $&const.mid
   op
   let const.tail_vds = v(xdut.xa.tail)
+  let tail_current = @n.xdut.xa.xtail.nsg13_lv_nmos[ids]
+  let const.tail_ratio = tail_current / 100e-6
   let const.load_vsd = v(xdut.xa.supply) - v(outp)
   let const.vcmfb_level = v(vcmfb)
 
@@ -83,6 +86,7 @@ while const.range < 2
     echo "g3_hi = $&g3"
     echo "gm_var_pct = $&gm_var_pct"
     echo "tail_vds = $&const.tail_vds"
+    echo "tail_over_iref = $&const.tail_ratio"
     echo "load_vsd = $&const.load_vsd"
     echo "vcmfb_hi = $&const.vcmfb_level"
   else

@@ -97,7 +97,7 @@ foreach ratio $ratios {
     dict set widths $ratio $width
     lappend lines {*}$cell "voutp_$name outp_$name cm 0" "voutn_$name outn_$name cm 0" \
         "vcmfb_$name vcmfb_$name 0 0.6" \
-        "x$name vdd 0 inp inn outp_$name outn_$name vcmfb_$name bias_n bias_p en_b gm_cell_$name"
+        "x$name vdd 0 inp inn outp_$name outn_$name vcmfb_$name bias_n en_b gm_cell_$name"
 }
 sim::start gmratio [join $lines \n] bias
 

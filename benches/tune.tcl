@@ -6,9 +6,9 @@ proc bench {range {code 0}} {
     lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"
     set lines [concat $lines [fixture::ac_source]]
     lappend lines "ccouple_p in_p inp 10p" "ccouple_n in_n inn 10p" "rbias_p inp vcm 20k" "rbias_n inn vcm 20k"
-    lappend lines "xbq vdd 0 inp inn ap an vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad"
+    lappend lines "xbq vdd 0 inp inn ap an vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad"
     # the next stage's outputs are held at vcm, so only its input loads node A
-    lappend lines "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1"
+    lappend lines "xnext vdd 0 ap an next_p next_n vb_p vb_n en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1"
     return [concat $lines [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} {xbq.vcmfb_a xbq.vcmfb_b} {} $range]]
 }
 
@@ -67,14 +67,14 @@ proc open_biquad {range code} {
     lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"
     lappend lines "rin_p inp vcm 1k" "rin_n inn vcm 1k"
     lappend lines \
-        "xgm1 vdd 0 inp inn ap an vcmfb_a vb_n vb_p en_b gm_in" \
-        "xgm3 vdd 0 ap an bp bn vcmfb_b vb_n vb_p en_b gm_cell" \
-        "xgm4 vdd 0 bn bp ap an vcmfb_a vb_n vb_p en_b gm_cell" \
+        "xgm1 vdd 0 inp inn ap an vcmfb_a vb_n en_b gm_in" \
+        "xgm3 vdd 0 ap an bp bn vcmfb_b vb_n en_b gm_cell" \
+        "xgm4 vdd 0 bn bp ap an vcmfb_a vb_n en_b gm_cell" \
         "xcm_a vdd 0 ap an vcm vcmfb_a vb_cm en_b cmfb" \
         "xcm_b vdd 0 bp bn vcm vcmfb_b vb_cm en_b cmfb" \
         "xbank_a vdd 0 ap an code5 code4 code3 code2 code1 code0 cap_bank" \
         "xbank_b vdd 0 bp bn code5 code4 code3 code2 code1 code0 cap_bank" \
-        "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
+        "xnext vdd 0 ap an next_p next_n vb_p vb_n en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
         "itest_a an ap dc 0 ac 1" "itest_b bn bp dc 0 ac 0"
     return [concat $lines [wire_loads] [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an bp bn} {vcmfb_a vcmfb_b} {} $range]]
 }

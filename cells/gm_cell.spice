@@ -1,15 +1,15 @@
-.subckt gm_cell vdd vss inp inn outp outn vcmfb vb_n vb_p en_b
+.subckt gm_cell vdd vss inp inn outp outn vcmfb vb_n en_b
 
 * range control
 xinv_p en_n en_b vdd vdd sg13_lv_pmos w=1u l=0.13u  ; logic only
 xinv_n en_n en_b vss vss sg13_lv_nmos w=0.5u l=0.13u  ; logic only
 
 * half a goes through the same switches, tied on, so that both halves match
-xa vdd vss inp inn outp outn vcmfb vb_n vb_p vdd vss gm_cell_half
-xb vdd vss inp inn outp outn vcmfb vb_n vb_p en_b en_n gm_cell_half
+xa vdd vss inp inn outp outn vcmfb vb_n vdd vss gm_cell_half
+xb vdd vss inp inn outp outn vcmfb vb_n en_b en_n gm_cell_half
 .ends gm_cell
 
-.subckt gm_cell_half vdd vss inp inn outp outn vcmfb vb_n vb_p enable disable
+.subckt gm_cell_half vdd vss inp inn outp outn vcmfb vb_n enable disable
 
 * tail switch
 xsw_n1 gate_n enable vb_n vss sg13_lv_nmos w=1u l=0.13u  ; static gate, small
@@ -35,10 +35,13 @@ xdeg_4 source_n inp tail vss sg13_lv_nmos w=48u l=0.3u ng=8  ; pair over triode 
 xtail tail gate_n vss vss sg13_lv_nmos w=132u l=0.5u ng=22
 
 * loads
-xload_fp outp vb_p supply vdd sg13_lv_pmos w=48u l=0.5u ng=4  ; 4 fingers from vb_p
-xload_fn outn vb_p supply vdd sg13_lv_pmos w=48u l=0.5u ng=4  ; 4 fingers from vb_p
-xload_cp outp vcmfb supply vdd sg13_lv_pmos w=72u l=0.5u ng=6  ; cmfb share, 6 fingers
-xload_cn outn vcmfb supply vdd sg13_lv_pmos w=72u l=0.5u ng=6  ; cmfb share, 6 fingers
+* Every finger hangs on vcmfb. A share on a fixed bias kept pushing its node up while the next cell's tail
+* was squeezed by a low input common mode, beyond the reach of the cmfb, and at code 0 that latched both
+* biquads into a common-mode oscillation after a fast supply ramp.
+xload_fp outp vcmfb supply vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xload_fn outn vcmfb supply vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xload_cp outp vcmfb supply vdd sg13_lv_pmos w=72u l=0.5u ng=6
+xload_cn outn vcmfb supply vdd sg13_lv_pmos w=72u l=0.5u ng=6
 
 * negative-resistance load
 xnrl_p outn outp nrl_tail vss sg13_lv_nmos w=1.2u l=1u  ; about -0.03 mS a half

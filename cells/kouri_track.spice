@@ -9,8 +9,8 @@ xrin_n gin_n vcm vss rppd w=0.5u l=20u
 xbias vdd vss iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
 
 * two equal biquads, each with its own bank driven from the same code pins
-xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
-xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
+xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
+xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
 
 xdrv vdd vss a2p a2n out_p out_n vg_sf vb_sf driver
 
@@ -21,7 +21,6 @@ xwa2p a2p vss cparasitic c=20f
 xwa2n a2n vss cparasitic c=20f
 xwvcm vcm vss cparasitic c=40f
 xwvbn vb_n vss cparasitic c=60f
-xwvbp vb_p vss cparasitic c=40f
 xwvbc vb_cm vss cparasitic c=40f
 xwvbs vb_sf vss cparasitic c=20f
 xwvgs vg_sf vss cparasitic c=20f

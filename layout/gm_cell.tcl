@@ -66,8 +66,8 @@ proc layout::gm_terminals {device half} {
     }
     switch -- $device {
         sw_load  {return [list supply_$half $disable vdd sw_load]}
-        load_fp  {return [list outp vb_p supply_$half load_f]}
-        load_fn  {return [list outn vb_p supply_$half load_f]}
+        load_fp  {return [list outp vcmfb supply_$half load_f]}
+        load_fn  {return [list outn vcmfb supply_$half load_f]}
         load_cp  {return [list outp vcmfb supply_$half load_c]}
         load_cn  {return [list outn vcmfb supply_$half load_c]}
         pair_p   {return [list outn inp source_p_$half pair]}
@@ -449,7 +449,7 @@ proc layout::gm_draw {cell kinds rows {pair_gap 1.6}} {
     set corridor_right [expr {$cx + $half_corridor + $corridor_clearance}]
 
     # the long supply and bias lines keep to the edges, outside the jumpers
-    set line_x [dict create vss 0.5 vb_p 1.1 en_n [expr {$cell_width - 1.1}] vdd [expr {$cell_width - 0.5}]]
+    set line_x [dict create vss 0.5 en_n [expr {$cell_width - 1.1}] vdd [expr {$cell_width - 0.5}]]
     dict for {net offset} $slots {dict set line_x $net [expr {$cx + $offset}]}
 
     # x placement and straps of every row
@@ -558,7 +558,7 @@ proc layout::gm_draw {cell kinds rows {pair_gap 1.6}} {
     set vdd_y [expr {$cell_height - $rail / 2.0}]
     set vss_y [expr {$rail / 2.0}]
     set top_pins {inp outp vcmfb outn inn}
-    set bottom_pins {vb_n vb_p en_b}
+    set bottom_pins {vb_n en_b}
 
     # corridor lines run from their lowest to their highest end
     set line_ends [dict create]
@@ -783,7 +783,7 @@ proc layout::gm_draw {cell kinds rows {pair_gap 1.6}} {
     }
 
     # ports
-    set order {vdd vss inp inn outp outn vcmfb vb_n vb_p en_b}
+    set order {vdd vss inp inn outp outn vcmfb vb_n en_b}
     dict set pins vdd [list metal2 0 [snap [expr {$cell_height - $rail}]] [snap $cell_width] [snap $cell_height]]
     dict set pins vss [list metal2 0 0 [snap $cell_width] $rail]
     set index 0

@@ -80,16 +80,16 @@ test shares-blocks {the shares by block add each biquad's devices, in percent of
     rounded [noise::shares [noise::listing $listing_text] [small_design]] block
 } -result {source 1.00 coupling 2.00 b1 32.00 b2 46.00 driver 4.00 bias 3.00 mixer 12.00}
 
-test shares-kinds {the kinds add both biquads, with gm_in on its own, the cmfb loads apart from the vb_p loads} -body {
+test shares-kinds {the kinds add both biquads, with gm_in on its own} -body {
     rounded [noise::shares [noise::listing $listing_text] [small_design]] kind
-} -result {source 1.00 coupling 2.00 load_cmfb 36.00 load_vb_p 8.00 pair 10.00 triode 5.00 tail 3.00 nrl 3.00\
+} -result {source 1.00 coupling 2.00 load 44.00 pair 10.00 triode 5.00 tail 3.00 nrl 3.00\
 gm_in 4.00 cmfb 4.50 other 4.50 driver 4.00 bias 3.00 mixer 12.00}
 
 test shares-figures {each group is printed once, the blocks first} -body {
     set figures [noise::figures [noise::shares [noise::listing $listing_text] [small_design]]]
     set names [dict keys $figures]
     list [llength $names] [lrange $names 0 3] [lrange $names end-1 end] [format %.2f [dict get $figures share_b2_pct]]
-} -result {16 {share_source_pct share_coupling_pct share_b1_pct share_b2_pct} {share_cmfb_pct share_other_pct} 46.00}
+} -result {15 {share_source_pct share_coupling_pct share_b1_pct share_b2_pct} {share_cmfb_pct share_other_pct} 46.00}
 
 test shares-parts-ignored {a part ten times its device's total moves no share} -body {
     set text [string map {"onoise_n.xdut.xbq2.x0.nsg13_lv_pmos_idid = 4.0249223595e-09"
@@ -115,7 +115,7 @@ test place-extracted {flat devices are placed by their nets, drain and source in
         lappend places $index [noise::place $design xdut.xbq2.x$index]
     }
     lappend places float [noise::place $design xdut.xbq1.rfloat0]
-} -result {0 {b2 load_cmfb} 1 {b2 load_cmfb} 2 {b2 load_vb_p} 3 {b2 pair} 4 {b2 triode} 5 {b2 tail} 6 {b2 nrl}\
+} -result {0 {b2 load} 1 {b2 load} 2 {b2 load} 3 {b2 pair} 4 {b2 triode} 5 {b2 tail} 6 {b2 nrl}\
 7 {b2 gm_in} 8 {b2 cmfb} 10 {b2 cmfb} 12 {b2 cmfb} 13 {b2 other} 14 {b2 other} 15 {b2 other} 16 {b2 other}\
 float {b1 other}}
 
@@ -169,7 +169,7 @@ test place-schematic {the schematic filter places every device, with the counts 
             dict incr counts [lindex [noise::place $design $path] 1]
         }
     }
-    lmap kind {load_cmfb load_vb_p pair triode tail nrl gm_in cmfb coupling} {dict get $counts $kind}
-} -result {16 16 16 32 8 24 76 76 4}
+    lmap kind {load pair triode tail nrl gm_in cmfb coupling} {dict get $counts $kind}
+} -result {32 16 32 8 24 76 76 4}
 
 cleanupTests

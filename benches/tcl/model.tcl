@@ -32,7 +32,7 @@ proc model::blocks_deck {} {
         "vid diff 0 0" "einp inp cm diff 0 0.5" "einn inn cm diff 0 -0.5"]
     foreach {name cell} {cell gm_cell input gm_in} {
         lappend lines "v${name}_p ${name}_p cm 0" "v${name}_n ${name}_n cm 0" "vcmfb_$name cmfb_$name 0 0.6" \
-            "x$name vdd 0 inp inn ${name}_p ${name}_n cmfb_$name vb_n vb_p en_b $cell"
+            "x$name vdd 0 inp inn ${name}_p ${name}_n cmfb_$name vb_n en_b $cell"
     }
     lappend lines "vdrive_p drive_p vcm dc 0 ac 0.5" "vdrive_n drive_n vcm dc 0 ac -0.5" \
         "rdrive_p drive_p drv_inp 25" "rdrive_n drive_n drv_inn 25" \
@@ -109,8 +109,8 @@ proc model::biquad_deck {range nodesets} {
     set lines [fixture::pins $range 0]
     lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias" \
         "rbias_p inp vcm 20k" "rbias_n inn vcm 20k" \
-        "xbq vdd 0 inp inn ap an vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad" \
-        "xnext vdd 0 ap an next_p next_n vb_p vb_n vb_p en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
+        "xbq vdd 0 inp inn ap an vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad" \
+        "xnext vdd 0 ap an next_p next_n vb_p vb_n en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
         "vport_in inp inn dc 0 ac 1 portnum 1 z0 50" \
         "vport_a ap an dc 0 ac 1 portnum 2 z0 50" \
         "vport_b xbq.bp xbq.bn dc 0 ac 1 portnum 3 z0 50"

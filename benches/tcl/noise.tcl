@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval noise {
     # groups in print order, the blocks first, then the kinds of device
     variable blocks {source coupling b1 b2 driver bias mixer}
-    variable kinds {source coupling load_cmfb load_vb_p pair triode tail nrl gm_in cmfb other driver bias mixer}
+    variable kinds {source coupling load pair triode tail nrl gm_in cmfb other driver bias mixer}
     variable rails {vdd vss 0}
     # shares of one partition may miss 100% by the rounding of the listing's ten digits, far less than this
     variable tolerance_pct 0.01
@@ -447,7 +447,7 @@ proc noise::loose {design leaf} {
 }
 
 # Kinds in a Gm cell, from the channel and gate nets with the cell and half prefixes taken off (supply, tail,
-# source_p) and the biquad's own nets (vb_p, vcmfb_a). Extraction may swap drain and source.
+# source_p) and the biquad's own nets (vcmfb_a). Extraction may swap drain and source.
 proc noise::gm_kind {leaf owner} {
     if {[dict get $leaf type] ni {x m} || [llength [dict get $leaf nets]] != 4} {
         return ""
@@ -473,10 +473,8 @@ proc noise::gm_kind {leaf owner} {
             load {
                 if {$other eq "vdd"} {
                     return other
-                } elseif {$gate eq "vb_p"} {
-                    return load_vb_p
                 } elseif {[string match vcmfb_* $gate]} {
-                    return load_cmfb
+                    return load
                 }
                 return ""
             }

@@ -1,10 +1,10 @@
 * a small filter for the noise split: the biquad flat as Magic extracts it, the other blocks as schematics
 
 * biquad, extracted
-.subckt biquad vdd vss inp inn outp outn vcm vb_n vb_p vb_cm en_b b5 b4 b3 b2 b1 b0
+.subckt biquad vdd vss inp inn outp outn vcm vb_n vb_cm en_b b5 b4 b3 b2 b1 b0
 X0 outp vcmfb_a xgm4_xa_supply vdd sg13_lv_pmos w=12u l=0.5u
 X1 xgm3_xb_supply vcmfb_b bn vdd sg13_lv_pmos w=12u l=0.5u
-X2 xgm4_xa_supply vb_p outn vdd sg13_lv_pmos w=12u l=0.5u
+X2 xgm4_xa_supply vcmfb_a outn vdd sg13_lv_pmos w=12u l=0.5u
 X3 outn bp xgm4_xa_source_p vss sg13_lv_nmos w=6u l=0.3u
 X4 xgm4_xa_tail bp xgm4_xa_source_p vss sg13_lv_nmos w=6u l=0.3u
 X5 vss xgm4_xa_gate_n xgm4_xa_tail vss sg13_lv_nmos w=6u l=0.5u
@@ -38,8 +38,8 @@ xm3 outp vb_sf vss vss sg13_lv_nmos w=160u l=0.5u ng=32
 xcin_p in_p gin_p cap_cmim w=30u l=30u
 xrin_p gin_p vcm vss rppd w=0.5u l=20u
 xbias vdd vss iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
-xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
-xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_p vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
+xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
+xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
 xdrv vdd vss a2p a2n out_p out_n vg_sf vb_sf driver
 xwa1p a1p vss cparasitic c=20f
 .ends kouri_track
