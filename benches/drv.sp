@@ -41,6 +41,8 @@ let vds = v(outp)
 echo "idd_drv_ma = $&idd"
 echo "sink_vds = $&vds"
 echo "gate_dc = $&v(xdriver.gate_p)"
+let sink_margin = @n.xdriver.xm3.nsg13_lv_nmos[vds] - @n.xdriver.xm3.nsg13_lv_nmos[vdss]
+echo "sink_sat_margin = $&sink_margin"
 
 ac dec 40 1e5 2e10
 let gain = mag((v(outp)-v(outn))/(v(inp)-v(inn)))
@@ -67,7 +69,11 @@ echo "f_lower_mhz = $&f_lower_mhz"
 alter vrange dc=0
 ac lin 1 165e6 165e6
 let cin_gm_lo = imag(i(vgm_sense_p)/v(gm_inp))/(2*pi*frequency)*1e15
+let cin_lo = imag(i(vsense_p)/v(inp))/(2*pi*frequency)*1e15
+let match_lo = 100*(cin_lo/cin_gm_lo - 1)
 echo "cin_gm_in_lo_ff = $&cin_gm_lo"
+echo "cin_lo_ff = $&cin_lo"
+echo "cin_match_lo_pct = $&match_lo"
 .endc
 
 .end

@@ -9,12 +9,13 @@ xw1 gate_p vss cparasitic c=20f
 xw2 gate_n vss cparasitic c=20f
 
 * followers
-* Width is the compromise between gain at 400 MHz and an input capacitance near that of gm_in.
-xm1 vdd gate_p outp vss sg13_lv_nmos w=160u l=0.13u ng=16  ; 10u fingers as the replica in bias
-xm2 vdd gate_n outn vss sg13_lv_nmos w=160u l=0.13u ng=16  ; 10u fingers as the replica in bias
+* The width is set by the input capacitance, which sits mid-way in gm_in's spread over the corners. The gain at
+* 400 MHz therefore comes from current, and a channel longer than the minimum loses more gm than it saves in gds.
+xm1 vdd gate_p outp vss sg13_lv_nmos w=190u l=0.13u ng=19  ; 10u fingers at 50 uA, as the replica in bias
+xm2 vdd gate_n outn vss sg13_lv_nmos w=190u l=0.13u ng=19  ; 10u fingers at 50 uA, as the replica in bias
 
 * sinks
-xm3 outp vb_sf vss vss sg13_lv_nmos w=160u l=0.5u ng=32  ; 32 units, 0.8 mA
-xm4 outn vb_sf vss vss sg13_lv_nmos w=160u l=0.5u ng=32  ; 32 units, 0.8 mA
+xm3 outp vb_sf vss vss sg13_lv_nmos w=190u l=0.5u ng=38  ; 38 units, 0.95 mA, two a follower finger
+xm4 outn vb_sf vss vss sg13_lv_nmos w=190u l=0.5u ng=38  ; 38 units, 0.95 mA, two a follower finger
 
 .ends driver
