@@ -38,12 +38,10 @@ xtail tail gate_n vss vss sg13_lv_nmos w=132u l=0.5u ng=22
 * Every finger hangs on vcmfb. A share on a fixed bias kept pushing its node up while the next cell's tail
 * was squeezed by a low input common mode, beyond the reach of the cmfb, and at code 0 that latched both
 * biquads into a common-mode oscillation after a fast supply ramp.
-* The loads are the largest noise source of the filter. At half the width they run at a larger overdrive,
-* so they give less noise current for the same current, and still keep 0.16 V over saturation at slow_cold.
-xload_fp outp vcmfb supply vdd sg13_lv_pmos w=24u l=0.5u ng=4  ; 6 um fingers, twice the density of a bias unit
-xload_fn outn vcmfb supply vdd sg13_lv_pmos w=24u l=0.5u ng=4
-xload_cp outp vcmfb supply vdd sg13_lv_pmos w=36u l=0.5u ng=6
-xload_cn outn vcmfb supply vdd sg13_lv_pmos w=36u l=0.5u ng=6
+xload_fp outp vcmfb supply vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xload_fn outn vcmfb supply vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xload_cp outp vcmfb supply vdd sg13_lv_pmos w=72u l=0.5u ng=6
+xload_cn outn vcmfb supply vdd sg13_lv_pmos w=72u l=0.5u ng=6
 
 * negative-resistance load
 xnrl_p outn outp nrl_tail vss sg13_lv_nmos w=1.2u l=1u  ; about -0.03 mS a half

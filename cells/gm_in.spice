@@ -33,10 +33,10 @@ xdeg_4 source_n inp tail vss sg13_lv_nmos w=8u l=0.3u ng=4  ; pair over triode 1
 xtail tail gate_n vss vss sg13_lv_nmos w=23.04u l=0.5u ng=4  ; trimmed so that Gm1 is Gm/6
 
 * loads
-xload_fp outp vcmfb supply vdd sg13_lv_pmos w=4u l=0.5u ng=2  ; a sixth of gm_cell, every finger on vcmfb
-xload_fn outn vcmfb supply vdd sg13_lv_pmos w=4u l=0.5u ng=2  ; a sixth of gm_cell
-xload_cp outp vcmfb supply vdd sg13_lv_pmos w=6u l=0.5u ng=2  ; a sixth of gm_cell
-xload_cn outn vcmfb supply vdd sg13_lv_pmos w=6u l=0.5u ng=2  ; a sixth of gm_cell
+xload_fp outp vcmfb supply vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; a sixth of gm_cell, every finger on vcmfb
+xload_fn outn vcmfb supply vdd sg13_lv_pmos w=8u l=0.5u ng=2  ; a sixth of gm_cell
+xload_cp outp vcmfb supply vdd sg13_lv_pmos w=12u l=0.5u ng=2  ; a sixth of gm_cell
+xload_cn outn vcmfb supply vdd sg13_lv_pmos w=12u l=0.5u ng=2  ; a sixth of gm_cell
 
 * negative-resistance load
 xnrl_p outn outp nrl_tail vss sg13_lv_nmos w=0.6u l=3u  ; a sixth of gm_cell

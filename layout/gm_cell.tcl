@@ -17,8 +17,8 @@ proc layout::gm_cell {} {
     variable triode_length
     set kinds [dict create \
         sw_load  {pmos 10 0.13 0} \
-        load_f   {pmos 6 0.5 0} \
-        load_c   {pmos 6 0.5 0} \
+        load_f   {pmos 12 0.5 0} \
+        load_c   {pmos 12 0.5 0} \
         pair     {nmos 6 0.3 0} \
         deg      [list nmos 6 $triode_length 0] \
         tail     {nmos 6 0.5 0} \

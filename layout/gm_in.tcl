@@ -7,8 +7,8 @@ proc layout::gm_in {} {
 
     set kinds [dict create \
         sw_load  {pmos 8 0.13 0} \
-        load_f   {pmos 2 0.5 0} \
-        load_c   {pmos 3 0.5 0} \
+        load_f   {pmos 4 0.5 0} \
+        load_c   {pmos 6 0.5 0} \
         pair     {nmos 2.5 0.3 0} \
         deg      [list nmos 2 $triode_length 0] \
         tail     {nmos 5.76 0.5 0} \
