@@ -87,3 +87,10 @@ flow:
 gmratio:
 	signoff sim benches/gmratio.toml gmratio --corner typical --samples 0 --out build/gmratio
 	tclsh scripts/plots.tcl -gmratio build/gmratio/spec/gmratio/typical/gm_ratio.txt
+
+# the gain plan's candidates against today's schematic and its plot, outside CI
+.PHONY: gainplan
+gainplan: model
+	signoff sim benches/gainplan.toml gainplan_noise gainplan_model --corner slow_hot,fast_cold --schematic --samples 0 -j 2 --out build/gainplan/study
+	signoff sim benches/gainplan.toml gainplan_headroom --corner slow_cold,typical --schematic --samples 0 -j 2 --out build/gainplan/headroom
+	tclsh scripts/gain_plan.tcl build/gainplan/study/spec/*/*/command.log
