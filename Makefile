@@ -1,5 +1,5 @@
 CONFIG := signoff/kouri-track.toml
-BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise model iip3 logic flow
+BENCHES := gmlin cmfb biasop capbank drv tune select hd3 stable main power startup noise model iip3 twotone logic flow
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all rtl layout model typical crossings crossings-stable plates twotone plots test unit signoff clean
@@ -41,10 +41,9 @@ crossings-stable: rtl layout
 plates: rtl layout
 	signoff sim benches/plates.toml plates --corner slow_cold --samples 0
 
-# the model's two-tone on the transistor filter at typical and at fast_cold, where the model's iip3 is lowest,
-# outside CI
-twotone: layout
-	signoff sim benches/twotone.toml twotone --corner typical,fast_cold --samples 0 -j 2
+# the model's and the transistors' two-tone at every corner, as sign-off runs it
+twotone: layout model
+	signoff sim $(CONFIG) twotone --corner typical,slow_hot,fast_cold,slow_cold --samples 0 -j 4
 
 # the datasheet's plots from the last sign-off run and the layout picture, outside CI
 plots: layout

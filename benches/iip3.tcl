@@ -8,8 +8,7 @@ set blocks [model::blocks]
 
 # the code nearest 165 MHz on the extracted biquad, in each range that reaches it
 set target 165e6
-set sets {}
-set ranges {}
+set places {}
 foreach range [filter::ranges] {
     set code [model::search $range $target]
     if {$code eq ""} {
@@ -17,16 +16,25 @@ foreach range [filter::ranges] {
         continue
     }
     set nodes [model::nodes $range $code]
-    lappend sets [model::parameters $blocks $range $nodes]
-    lappend ranges $range
+    lappend places $range $code [dict merge $nodes [model::node_cubics $range $code]]
     set name [filter::range_name $range]
     sim::report code_$name $code
     sim::report f0_${name}_mhz [expr {[dict get $nodes centre] / 1e6}]
 }
 sim::stop
-if {![llength $ranges]} {
+if {![llength $places]} {
     error "iip3: no range reaches [expr {$target / 1e6}] MHz"
 }
+
+# the input coupling of the whole filter at the same codes
+set sets {}
+set ranges {}
+foreach {range code nodes} $places {
+    set coupling [model::input_network $range $code]
+    lappend sets [model::parameters $blocks $range $nodes [dict merge [dict filter $nodes key q3_*] $coupling]]
+    lappend ranges $range
+}
+sim::stop
 
 sim::report pin_low_dbm $low
 sim::report pin_high_dbm $high
@@ -36,25 +44,17 @@ foreach range $ranges {
     set name [filter::range_name $range]
     set index [lsearch $ranges $range]
     set rows [lsearch -all -inline -index 0 $results $index]
-    lassign [lindex $rows 0] -> -> lower_low first_low second_low upper_low
-    lassign [lindex $rows 1] -> -> lower_high first_high second_high upper_high
-
-    foreach {level lower first second upper} [list low $lower_low $first_low $second_low $upper_low \
-            high $lower_high $first_high $second_high $upper_high] {
+    set at_low [lrange [lindex $rows 0] 2 end]
+    set at_high [lrange [lindex $rows 1] 2 end]
+    foreach level {low high} amplitudes [list $at_low $at_high] {
+        lassign $amplitudes lower first second upper
         sim::report fund_${name}_${level}_dbm [model::output_dbm [expr {max($first, $second)}]]
         sim::report im3_${name}_${level}_dbm [model::output_dbm [expr {max($lower, $upper)}]]
     }
-
-    # both products must grow at about 3 dB per dB, or the lower level is not in the third-order region
-    foreach side {lower upper} from [list $lower_low $upper_low] to [list $lower_high $upper_high] {
-        set slope [measure::slope $low $from $high $to]
-        sim::report slope_${name}_$side $slope
-        if {$slope < 2.5 || $slope > 3.5} {
-            error "iip3: in the [filter::range_name $range] range the $side product grows [format %.2f $slope] dB per dB between $low and $high dBm, outside 2.5 to 3.5, so the levels are not in the third-order region"
-        }
-    }
-
-    set intercept [measure::iip3_dbm $low $first_low $lower_low $second_low $upper_low]
+    lassign [model::slopes $low $high $at_low $at_high] lower upper
+    sim::report slope_${name}_lower $lower
+    sim::report slope_${name}_upper $upper
+    set intercept [model::intercept "iip3, $name range" $low $high $at_low $at_high]
     sim::report iip3_${name}_dbm $intercept
     lappend intercepts $intercept
 }

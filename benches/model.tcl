@@ -25,6 +25,7 @@ sim::report worst_code $worst_code
 
 # datasheet figures
 sim::report gain [dict get $blocks gain]
+sim::report gain3_per_v2 [dict get $blocks gain3]
 foreach range [filter::ranges] {
     set name [filter::range_name $range]
     set cells [dict get $blocks $range]
@@ -32,6 +33,9 @@ foreach range [filter::ranges] {
     sim::report g3_${name}_ma_v3 [expr {[dict get $cells g3] * 1e3}]
     sim::report gm_in_${name}_ms [expr {[dict get $cells gm_in] * 1e3}]
     sim::report g3_in_${name}_ma_v3 [expr {[dict get $cells g3_in] * 1e3}]
+    foreach key {g3_dc g3_dc_in k21 k21_in k03 k03_in} {
+        sim::report ${key}_${name}_ma_v3 [expr {[dict get $cells $key] * 1e3}]
+    }
     foreach code {0 63} {
         set nodes [model::nodes $range $code]
         foreach key {g_a g_b} {

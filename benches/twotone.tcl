@@ -1,72 +1,93 @@
 source [file join [file dirname [info script]] tcl model.tcl]
 
-# levels in dBm available from the source, each tone
-set levels {-20.0 -10.0}
+# Levels in dBm available from the source, each tone. Between -34 and -28 dBm both products grow by 2.85 to 2.98
+# dB per dB at typical, fast_cold and slow_cold; from -28 to -22 dBm they fall to 2.75 at typical, and at -40
+# dBm the products come within 16 dB of the transient's own floor.
+set levels {-34.0 -28.0}
+set range 1
+set target 165e6
 
-# The envelope is read in windows of one 10 MHz period. At typical the products settle within 0.1 dB about 150 ns
-# after the tones start, so the last window starts at 250 ns, and its products are taken only when those of the
-# window before agree within 0.5 dB, and the tones within 0.05 dB.
+# The envelope of the lower level still carries the start of the tones in the window from 100 to 200 ns, 1.8 dB
+# on the lower product at typical, and agrees within 0.05 dB from 150 ns on. So the products are read in one
+# 10 MHz period from 250 ns, against the period before it. The record runs 2 ns longer, because its last samples
+# move the products of a window that ends there by 0.3 dB.
 set window 100e-9
 set settle 250e-9
 set stop [expr {$settle + $window}]
 set step [expr {1.0 / (180e6 * 40.0)}]
 
-set found [filter::nearest_codes 165e6 twotone]
-foreach {range code} $found {
-    set name [filter::range_name $range]
-    sim::report code_$name $code
-    sim::report f0_${name}_mhz [expr {[filter::centre $range $code] / 1e6}]
-}
-sim::stop
+# Lines where no product below the ninth order falls (5 f1 - 4 f2 and 5 f2 - 4 f1) show the transient's own
+# error. The products at the lower level must stand 20 dB above them.
+set floors {120e6 210e6}
+set floor_margin 20.0
 
 lassign $model::tones first second
 set products [list [expr {2 * $first - $second}] $first $second [expr {2 * $second - $first}]]
+
+# transistors: code search, input coupling and both levels in one session
+filter::start [model::tone_source [lindex $levels 0] 1]
+set code [filter::nearest_code $range $target twotone]
+sim::report code $code
+sim::report f0_mhz [expr {[filter::centre $range $code] / 1e6}]
+set coupling [model::input_network $range $code]
+
+# The trapezoidal rule adds no damping of its own. Gear's at 40 steps a period of 180 MHz lowers the tone at
+# 170 MHz by 0.3 dB and moves the intercept by 0.1 to 0.5 dB, as far as 30 steps move it again.
+sim::send [list "option method=trap"]
+
+set measured {}
+foreach level $levels {
+    set tag [expr {int(abs($level))}]
+    set file twotone_$tag.txt
+    sim::send [concat [fixture::alters $range $code] [model::tone_alters $level] [list "set wr_singlescale" \
+        "tran $step [expr {$stop + 2e-9}] 0 $step" linearize "let vout = v(out_p) - v(out_n)" "wrdata $file vout" "destroy all"]]
+    set rows [sim::table $file 2]
+    set times [measure::column $rows 0]
+    set values [measure::column $rows 1]
+    if {[catch {model::settled_tones $times $values $products [list $first $second] $settle $stop} settled]} {
+        error "twotone: at $level dBm, $settled"
+    }
+    lassign $settled amplitudes drifts
+    foreach freq $products drift $drifts {
+        sim::report drift_${tag}_[expr {round($freq / 1e6)}]_db $drift
+    }
+    lassign $amplitudes lower fundamental_low fundamental_high upper
+    sim::report fund_${tag}_dbm [model::output_dbm [expr {max($fundamental_low, $fundamental_high)}]]
+    sim::report im3_${tag}_dbm [model::output_dbm [expr {max($lower, $upper)}]]
+    if {$level == [lindex $levels 0]} {
+        set floor [measure::worst [model::window_tones $times $values $floors $settle $stop] max]
+        set margin [expr {[measure::db [expr {max($lower, $upper)}]] - [measure::db $floor]}]
+        sim::report floor_margin_db $margin
+        if {$margin < $floor_margin} {
+            error "twotone: the products at $level dBm stand only [format %.1f $margin] dB above the transient's own floor, less than $floor_margin dB"
+        }
+    }
+    lappend measured $amplitudes
+}
+sim::stop
+
+# model at the same corner, code and levels
+set blocks [model::blocks [list $range]]
+set nodes [model::nodes $range $code]
+set cubics [model::node_cubics $range $code]
+sim::stop
+set parameters [model::parameters $blocks $range $nodes [dict merge $cubics $coupling]]
+set modelled {}
+foreach row [model::two_tone twotone_model [list $parameters] $levels] {
+    lappend modelled [lrange $row 2 end]
+}
+
+lassign $levels low high
 set intercepts {}
-foreach {range code} $found {
-    set name [filter::range_name $range]
-    set amplitudes {}
-    foreach level $levels {
-        set file twotone_${name}_[expr {int(abs($level))}]
-        set control [list .control "set wr_singlescale" "set numdgt=12" "tran $step $stop 0 $step" linearize \
-            "let vout = v(out_p) - v(out_n)" "wrdata $file.txt vout" .endc]
-        sim::run $file [fixture::deck [fixture::pins $range $code] [model::tone_source $level] [fixture::filter] \
-            [fixture::solver] $control] kouri_track
-        set rows [sim::table $file.txt 2]
-        set times [measure::column $rows 0]
-        set values [measure::column $rows 1]
-
-        # envelope: the window before the last against the last
-        set before {}
-        set last {}
-        set edge [lindex $times [measure::nearest_index $times [expr {$settle - $window}]]]
-        set start [lindex $times [measure::nearest_index $times $settle]]
-        foreach freq $products {
-            lappend before [measure::tone $times $values $freq $edge $start]
-        }
-        set last [model::tones $times $values $products $settle]
-        foreach earlier $before later $last freq $products {
-            set drift [expr {abs([measure::db $later] - [measure::db $earlier])}]
-            set limit [expr {$freq in [list $first $second] ? 0.05 : 0.5}]
-            sim::report drift_${name}_[expr {int(abs($level))}]_[expr {round($freq / 1e6)}]_db $drift
-            if {$drift > $limit} {
-                error "twotone: the [expr {$freq / 1e6}] MHz line moves $drift dB between the last two windows at $level dBm in the $name range, so the envelope has not settled"
-            }
-        }
-        lassign $last lower fundamental_low fundamental_high upper
-        set tag ${name}_[expr {int(abs($level))}]
-        sim::report fund_${tag}_dbm [model::output_dbm [expr {max($fundamental_low, $fundamental_high)}]]
-        sim::report im3_${tag}_dbm [model::output_dbm [expr {max($lower, $upper)}]]
-        sim::report iip3_${tag}_dbm [measure::iip3_dbm $level $fundamental_low $lower $fundamental_high $upper]
-        lappend amplitudes $last
-    }
-
-    lassign $amplitudes low high
-    lassign $levels low_level high_level
-    foreach side {lower upper} index {0 3} {
-        sim::report slope_${name}_$side [measure::slope $low_level [lindex $low $index] $high_level [lindex $high $index]]
-    }
-    set intercept [measure::iip3_dbm $low_level [lindex $low 1] [lindex $low 0] [lindex $low 2] [lindex $low 3]]
-    sim::report iip3_${name}_dbm $intercept
+foreach name {transistor model} results [list $measured $modelled] {
+    lassign [model::slopes $low $high {*}$results] lower upper
+    sim::report ${name}_slope_lower $lower
+    sim::report ${name}_slope_upper $upper
+}
+foreach name {transistor model} results [list $measured $modelled] {
+    set intercept [model::intercept "twotone, $name" $low $high {*}$results]
+    sim::report ${name}_iip3_dbm $intercept
     lappend intercepts $intercept
 }
-sim::report iip3_dbm [measure::worst $intercepts min]
+lassign $intercepts transistor model
+sim::report gap_db [expr {$model - $transistor}]

@@ -130,3 +130,55 @@ Operating points at slow_cold
     bias block's inner nodes, from the run of the bias block alone, and for en_b and range_b at the levels of the
     deck's starting range, remove it (tune at slow_cold: 239 s). The cmfb deck, whose leaf cells are schematics,
     gets fixed nodesets that hold within 0.1 V at every corner.
+
+Common-mode oscillation after a fast ramp at code 0
+    A supply and reference ramp of 20 ns from every node at zero, at fast_cold, high range, code 0, left both
+    biquads in a common-mode oscillation of about 40 ns period: node A and node B of each biquad swung between
+    0.27 and 1.26 V about a vcm of 0.59 V in turn, the cmfb outputs between 0.75 and 1.25 V, and the supply current
+    between 4.1 and 7.1 mA, with no decay after 4 us (extracted biquads, and the schematic alike). Two parts of the
+    Gm cell's load made it. Four of its ten load fingers hung on vb_p, outside the cmfb's control. While a node's
+    common mode was low, the cell it drives lost its tail current, so the fixed vb_p share of that cell pushed the
+    next node up while its cmfb could only turn its own share off. The cmfb, meanwhile, slewed its 25 uA into the gates
+    of every load it drives. At code 0 every bank unit is off, so the nodes carry the least common-mode capacitance and
+    the relaxation did not die out. The off-unit plate diodes were a suspect, but the oscillation ran on with them
+    removed. Every load finger now hangs on vcmfb, so the cmfb can always return its node. The cmfb loop's phase
+    margin rose from 77.5 to 88.3 deg at its worst corner (cmfb bench, schematic leaf cells), and the start-up deck
+    now adds a 20 ns ramp from zero at codes 0 and 63 at every corner. Doubling the cmfb tails also ended the
+    oscillation at fast_cold, but it left the uncontrolled share in place and cost 3 deg of margin.
+
+Half-width loads
+    The PMOS loads are the largest noise source of the filter (about 55% of the input noise power, noise bench).
+    Halving their width raises their overdrive and lowers their noise current at the same current. Built on the
+    drawn biquad (commit c8b54e5), they lowered the noise figure by 0.5 to 0.8 dB (noise bench, extracted: 40.9 /
+    43.9 dB at slow_hot and 36.1 / 39.2 dB at fast_cold, high / low range). They also left the loads closer to
+    triode at the slow corners, so Q fell at slow_hot (select: 3.52 to 3.69 against 3.61 to 3.78 with full-width
+    loads) and rose at fast_cold (4.87 to 5.16 against 4.78 to 5.12), and the smaller drain capacitance at code 0
+    took tune_step to 7.95% at slow_cold against the 8% row. Both rows belong to the specification while the noise
+    figure is a stretch row 16 dB away, so the loads went back to full width. Halving the cmfb mirror's fingers with
+    them (1.25 um) let the layout script's strap join vcmfb to vdd, which LVS caught.
+
+Q at the fast crossing
+    The highest Q over 40 mismatch samples at ff, 1.32 V, -20 C with high passives is 5.70 (sample 31) once every
+    load finger is on vcmfb, against 5.81 before (``make crossings-stable``, extracted). Shortening the sense
+    resistors by 1.1% (26.9 and 25.2 um) should have lowered every Q by about 1%, but sample 10 rose to 5.80 while
+    the lowest sample fell from 5.29 to 5.28, so one sample's Q follows its own offsets more than the resistors.
+    The resistors were left as drawn, and the case stays listed.
+
+Noise figure
+    The noise figure at the code nearest 165 MHz is 36.9 to 44.7 dB (CI run on a863343) against the 20 dB of the
+    stretch row. Three changes were tried, each against the schematic of the day, in the gain plan
+    (``doc/gain_plan.rst``):
+
+    * more gain ahead of the cells. Gm1/Gm of 1/4 in biquad 1 or 1/3 in biquad 2 lowers the noise figure by 2.5 to
+      3.5 dB and the model's intercept by the same, so fast_cold falls to -3.6 to -4.3 dBm, below the 0 dBm of
+      the stretch row;
+    * less noise per unit current in the PMOS loads. Loads at half width, L = 0.5 um, lower it by 0.4 to 0.9 dB
+      and raise the intercept by up to 0.5 dB; L = 1.0 um lowers it by 0.7 to 1.1 dB but raises Q by 5%. The
+      half-width loads were built and taken back (above);
+    * impedance scaling, Gm and C together. At s = 2, which the supply row does not allow, it lowers the noise
+      figure by 2.3 to 2.9 dB at an unchanged intercept, so s = 1.3, the most that 10 mA allows, is worth about
+      1 dB.
+
+    The noise of each node falls only with the gain ahead of it or with the current, and the gain ahead of gm_cell
+    sets the intercept one dB for one dB. With the intercept held at 0 dBm, the three levers together reach about
+    35 dB at fast_cold and 40 dB at slow_hot, so the stretch row stays unmet.
