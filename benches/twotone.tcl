@@ -1,8 +1,8 @@
 source [file join [file dirname [info script]] tcl model.tcl]
 
-# Levels in dBm available from the source, each tone. Between -34 and -28 dBm both products grow by 2.85 to 2.98
-# dB per dB at typical, fast_cold and slow_cold; from -28 to -22 dBm they fall to 2.75 at typical, and at -40
-# dBm the products come within 16 dB of the transient's own floor.
+# Levels in dBm available from the source, each tone. Between -34 and -28 dBm both products grow by 2.91 to 3.01
+# dB per dB at typical, fast_cold and slow_cold. Higher levels leave the third-order region (2.75 from -28 to
+# -22 dBm at typical), and lower ones bring the products nearer the transient's own floor.
 set levels {-34.0 -28.0}
 set range 1
 set target 165e6
@@ -32,7 +32,7 @@ sim::report f0_mhz [expr {[filter::centre $range $code] / 1e6}]
 set coupling [model::input_network $range $code]
 
 # The trapezoidal rule adds no damping of its own. Gear's at 40 steps a period of 180 MHz lowers the tone at
-# 170 MHz by 0.3 dB and moves the intercept by 0.1 to 0.5 dB, as far as 30 steps move it again.
+# 170 MHz by 0.3 dB at typical, and by twice that at 30 steps.
 sim::send [list "option method=trap"]
 
 set measured {}

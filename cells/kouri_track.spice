@@ -1,7 +1,7 @@
 .subckt kouri_track vdd vss in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0
 
 * input coupling, biased at the integrators' common mode
-xcin_p in_p gin_p cap_cmim w=30u l=30u  ; 1.35 pF, 0.1 dB loss into the gm_in gates
+xcin_p in_p gin_p cap_cmim w=30u l=30u  ; 1.35 pF, about 1 dB lost into the gm_in gates and their wiring
 xcin_n in_n gin_n cap_cmim w=30u l=30u
 xrin_p gin_p vcm vss rppd w=0.5u l=20u  ; 10 kohm, high-pass corner near 12 MHz
 xrin_n gin_n vcm vss rppd w=0.5u l=20u

@@ -173,3 +173,114 @@ netlists, the plan and the specification, without simulation.
      - a listed miss would be dropped
      - The project's own listed cases stay in the pending list, each with the figures of its latest run.
      - ``signoff/pending`` as printed by CI
+
+Cases from the review of the specification as built
+----------------------------------------------------
+
+The design of commit a863343 was rerun on a clean clone and tried with decks of its own (a 20 ns supply ramp from
+zero at four corners, the transistor two-tone at four corners and two levels, range and code changes after a fast
+ramp, and ``.noise`` split by device). Cases 18 and 19 come from those runs, 20 to 26 from a reading of the two
+stages that follow the specification. Cases 27 to 31 were found while the cases were worked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 14 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 18
+     - From every node at zero, a supply and reference ramp of 20 ns to 1 us at fast_cold, high range, code 0 left
+       both biquads in a common-mode oscillation that outlasted the 2 us of the startup row. The startup bench
+       ramped only at code 32 from a computed operating point, so it never saw it.
+     - startup row, and every power-up at fast_cold
+     - The mechanism is in ``doc/failures.rst`` ("Common-mode oscillation after a fast ramp at code 0"): the load
+       share on vb_p lay outside the cmfb's reach. Every load finger now hangs on vcmfb.
+     - ``startup`` (``benches/startup.sp``): the 1 us ramp at code 32 and 20 ns ramps from zero (uic) at codes 0
+       and 63, each with 2 us of record past the row, at every corner; the row takes the worst
+   * - 19
+     - The transistor two-tone gave its lowest intercept at slow_cold while the model put its lowest at fast_cold,
+       and the transistors' intercept moved by 1.8 to 3.4 dB between -24 and -18 dBm a tone.
+     - iip3 row's meaning, model agreement
+     - The two-tone runs at every corner at -34 and -28 dBm a tone, with the IM3 slope printed and an intercept
+       quoted only inside 3 +- 0.5. The model gained the output-voltage and charge terms of the cells, the input
+       coupling and the driver's cubic term (``doc/model.rst``), and runs at the same levels in the same bench.
+     - ``twotone`` at every corner and the project row model_twotone_gap (within +-2 dB); iip3
+   * - 20
+     - Moving gain from biquad 2 to biquad 1 at the same total leaves biquad 2's node noise where it was and removes
+       only gm_in 2's share, while biquad 1's cells swing more.
+     - budget could not close
+     - The noise bench prints the share of each biquad and each kind of device, and the gain plan compares gain in
+       either biquad: both lie on the same line of one dB of noise figure for one dB of intercept.
+     - ``noise`` shares at every corner and range; ``doc/gain_plan.rst`` (``make gainplan``)
+   * - 21
+     - A gain row of 0 dB needs about +13.5 dB at slow_hot, low range, and gain ahead of gm_cell trades intercept one
+       for one, so the iip3 row at fast_cold would fall near -14 dBm.
+     - binding iip3 row
+     - Gain is a printed figure. The gain plan is bounded by the intercept, and the stretch rows carry the bound as
+       their analysis.
+     - ``select`` and ``noise`` print the gain; ``signoff/pending`` (noise_figure_stretch, iip3_stretch)
+   * - 22
+     - A larger gm_in 1 loads node A1 with its drains and the input with its gates against the 1.35 pF coupling.
+     - tune_high_reach, stable_q, cmfb_phase_margin, NF
+     - The gain plan states both loadings (node A1 gains 20 fF at 1.5 times gm_in 1 and 37 fF at twice it; the
+       gates cost 0.6 to 1.0 dB today). No gm_in was resized, so the two biquads stay equal and share their tune and cmfb
+       runs.
+     - ``doc/gain_plan.rst``; the gain to the gm_in gates printed by the gain plan's noise bench
+   * - 23
+     - The first noise budget was set at typical, high range, while slow_hot, low range reads 5.9 dB worse.
+     - NF stretch row
+     - The gain plan is set at slow_hot and fast_cold in both ranges, and the noise bench prints its split at every
+       corner and range.
+     - ``noise`` at every corner and range
+   * - 24
+     - In power-down the bench's ideal reference would add 100 uA to a 10 uA row, or drive an opened pin without
+       bound, and the leakage peak lies at none of the four corners.
+     - power-down row
+     - Belongs to the power-down mode, which is not built yet.
+     - none yet
+   * - 25
+     - Figures of the first draft of the plan were wrong (a split by kind adding to 107%, the ratio of the two
+       biquads' noise, the reference design's current, the parts of the model's gap).
+     - wrong figures in the plan
+     - Corrected in the plan. The noise bench now fails unless each split adds to 100%.
+     - ``noise``; ``tests/noise.test``
+   * - 26
+     - The planted iip3 fault was a patch on the gm_in of its day, so any change to gm_in leaves a patch that no
+       longer applies, and a driver row would gate on a gain that missed 0.7 at slow_hot.
+     - CI fails; a new gate on an unmet figure
+     - The gm_in fault was derived again on the changed cells, and every fault is checked at every corner in CI.
+       The driver now meets its gain at every corner (0.709 or more at 400 MHz).
+     - the four [[fault]] entries; ``drv``
+   * - 27
+     - The off-unit plate diodes of the bank were the first suspect for case 18, since they follow their node about
+       0.72 V above it during the oscillation.
+     - wrong repair
+     - With the diodes removed the oscillation ran on unchanged (schematic, fast_cold, code 0), so the diodes stay.
+     - ``doc/failures.rst``
+   * - 28
+     - The loads are the largest noise source, and half-width loads lower the noise figure by 0.5 to 0.8 dB. They
+       also leave the loads near triode at the slow corners, widen Q over the corners and take tune_step to 7.95%
+       at slow_cold.
+     - tune_step, stable_q at the crossings
+     - Taken back (``doc/failures.rst``, "Half-width loads").
+     - tune_step at every corner
+   * - 29
+     - gm_in loses half B's channel charge in the low range and the driver does not, so its input capacitance
+       stands 28 to 44% above gm_in's there while the high range is within 10%.
+     - centres of the two biquads differ slightly in the low range
+     - Listed as driver_budget. A range-switched trim on the driver would close it.
+     - ``drv`` prints cin_match_lo_pct; ``signoff/pending``
+   * - 30
+     - ngspice lists each device's own noise in the noise plot only when the noise line has a summary count.
+     - a split that cannot run
+     - The noise bench asks for a summary count of 1.
+     - ``noise``
+   * - 31
+     - One mismatch sample at the fast crossing (sample 10) follows its own offsets more than the sense resistors,
+       so a 1.1% shorter resistor raised its Q instead of lowering it.
+     - crossing Q spread not closed by a trim
+     - Resistors left as drawn; listed as crossing_q_spread with the latest run.
+     - ``make crossings-stable``; ``signoff/pending``

@@ -17,7 +17,7 @@ namespace eval model {
     variable drive_peak 0.1
     variable drive_settle 1.2e-6
     # The third-order term of each cell is read from a two-tone of the cell at the filter's tones, with its
-    # outputs held, because its internal nodes move it by -7 to +2 dB from the DC fit. The cell settles
+    # outputs held, because there its products lie -7 to +2 dB from those of the DC fit. The cell settles
     # within a few ns, so one 10 MHz period after 100 ns holds every product in whole periods.
     variable cell_settle 100e-9
     variable cell_window 100e-9

@@ -159,11 +159,12 @@ the plots and are needed for nothing else in CI.
 | `make layout` | draws the biquad in Magic into `build/layout/biquad.gds` |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/kouri_track.osdi` |
 | `make flow` | places and routes tune_ctrl with the kit's stock OpenROAD flow into `build/flow` |
-| `make twotone` | the model's two-tone on the transistor filter at typical and fast_cold, outside CI |
+| `make twotone` | the two-tone bench of sign-off (transistors and model at the same levels) at every corner |
 | `make gmratio` | Gm against differential input for pair-to-triode ratios from 1 to 3, outside CI |
 | `make crossings` | the shortest benches at the crossings of the ranges, outside CI |
 | `make crossings-stable` | the stability rows with 40 samples at two crossings, outside CI |
 | `make plates` | the off plate levels of the bank under a -10 dBm tone pair at slow_cold, outside CI |
+| `make gainplan` | the gain plan's candidates against today's schematic (`doc/gain_plan.rst`), outside CI |
 | `make plots` | the datasheet's plots from the last sign-off run and the layout picture |
 | `make test` | the unit tests of the project's measurement code (`tests/*.test`), then `signoff run` on both configurations in `signoff/`, side by side |
 | `bash .ci/run` | installs what CI needs, runs `make test`, prints the open items, the elapsed time and a closing count |
