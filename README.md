@@ -22,7 +22,7 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
 
 ## Results
 
-Every figure below comes from a run of `bash .ci/run` on a clean clone of commit a2de667 (1371 s on 8 cores), unless
+Every figure below comes from a run of `bash .ci/run` on a clean clone of commit b32d47c (1238 s on 8 cores), unless
 a table says otherwise. The biquad is drawn
 (`layout/biquad.tcl`), and every bench that instantiates it simulates its extraction by Magic, capacitance only.
 The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
@@ -34,68 +34,80 @@ at typical and at fast_cold.
 
 | Row | Source | Limit | Worst | Where |
 |---|---|---|---|---|
-| tune_low_reach, lowest low-range centre | extracted biquad | at most 50 MHz | 48.2 MHz | fast_cold |
-| tune_high_reach, highest high-range centre | extracted biquad | at least 300 MHz | 315.9 MHz | slow_hot |
+| tune_low_reach, lowest low-range centre | extracted biquad | at most 50 MHz | 48.3 MHz | fast_cold |
+| tune_high_reach, highest high-range centre | extracted biquad | at least 300 MHz | 316.3 MHz | slow_hot |
 | tune_overlap | extracted biquad | at least 1 | 2.53 | fast_cold |
 | tune_step, largest move between adjacent codes | extracted biquad | at most 8 % | 7.67 % | slow_cold |
 | select_bw, -3 dB band at the code nearest 165 MHz | whole IP, extracted biquads | 10 to 50 MHz | 21.0 to 29.3 MHz | fast_cold, slow_hot |
-| hd3_reject, third-harmonic rejection near 100 MHz | whole IP, extracted biquads | at least 30 dB | 39.9 dB | slow_hot |
-| stable_decay, late over early impulse response | whole IP, extracted biquads | at most 0.1 | 0.0108 | fast_cold, sample 10 |
-| stable_q, Q of each biquad | whole IP, extracted biquads | 3.15 to 5.85 | 3.54 to 5.24 | slow_hot and fast_cold samples |
+| hd3_reject, third-harmonic rejection near 100 MHz | whole IP, extracted biquads | at least 30 dB | 39.8 dB | slow_hot |
+| stable_decay, late over early impulse response | whole IP, extracted biquads | at most 0.1 | 0.0101 | fast_cold, sample 10 |
+| stable_q, Q of each biquad | whole IP, extracted biquads | 3.15 to 5.85 | 3.54 to 5.22 | slow_hot and fast_cold samples |
 | gm_linearity, Gm change over +-75 mV | gm_cell schematic | at most 3 % | 1.11 % | fast_cold |
 | gm_linearity_mismatch, the same over 20 samples (project row) | gm_cell schematic | at most 3 % | 2.02 % | fast_cold |
-| iip3, 160 and 170 MHz two-tone at the code nearest 165 MHz | model | at least -10 dBm | -0.63 dBm | fast_cold |
-| model_f0, model centre against the extracted biquad's, 128 codes | model, extracted biquad | at most 3 % | 0.80 % | slow_hot |
-| supply_current, high range | whole IP, extracted biquads | at most 10 mA | 7.45 mA | typical |
-| main_typical, whole IP with tune_ctrl in transient | whole IP, extracted biquads | at least 30 dB | 43.4 dB | typical |
-| main_corners, the same at every corner | whole IP, extracted biquads | at least 30 dB | 38.8 dB | slow_cold |
-| cmfb_phase_margin | leaf-cell probe, schematic | at least 45 deg | 77.5 deg | fast_cold |
-| startup, settling after the supply ramp | whole IP, extracted biquads | at most 2 us | 0.095 us | slow_cold |
+| iip3, 160 and 170 MHz two-tone at the code nearest 165 MHz | model | at least -10 dBm | -1.94 dBm | slow_cold |
+| model_f0, model centre against the extracted biquad's, 128 codes | model, extracted biquad | at most 3 % | 0.65 % | slow_hot |
+| model_twotone_gap, model IIP3 minus the transistors' (project row) | model, whole IP with extracted biquads | -2 to 2 dB | -0.90 to +0.59 dB | fast_cold, typical |
+| supply_current, high range | whole IP, extracted biquads | at most 10 mA | 7.75 mA | typical |
+| main_typical, whole IP with tune_ctrl in transient | whole IP, extracted biquads | at least 30 dB | 42.7 dB | typical |
+| main_corners, the same at every corner | whole IP, extracted biquads | at least 30 dB | 37.5 dB | slow_cold |
+| cmfb_phase_margin | leaf-cell probe, schematic | at least 45 deg | 88.3 deg | fast_cold |
+| startup, settling after a supply ramp (three ramps a corner) | whole IP, extracted biquads | at most 2 us | 0.30 us | slow_hot |
 | logic_bench, failures of the testbench and the reset test | RTL in Icarus | 0 | 0 | |
 | flow_setup, worst setup slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 12.85 ns | |
 | flow_hold, worst hold slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 0.119 ns | |
 | flow_drc, violations after detailed routing | routed tune_ctrl | 0 | 0 | |
-| tune_high_reach in the drawn biquad's own configuration | extracted biquad | at least 300 MHz | 315.9 MHz | slow_hot |
-| iip3_stretch (stretch) | model | at least 0 dBm | -0.63 dBm, unmet | fast_cold |
+| tune_high_reach in the drawn biquad's own configuration | extracted biquad | at least 300 MHz | 316.3 MHz | slow_hot |
+| iip3_stretch (stretch) | model | at least 0 dBm | -1.94 dBm, unmet | slow_cold |
 | noise_figure (stretch, estimated from .noise) | whole IP, extracted biquads | at most 20 dB | 36.9 to 44.7 dB, unmet | slow_hot |
 
 Both configurations end in SIGNOFF PASS. The drawn biquad's configuration shows DRC 0 and an LVS match. The four
-planted faults are caught: the triode devices at the minimum length move gm_linearity far past 3%, gm_in drawn as
-a copy of gm_cell with its pair at the minimum length drops the model's iip3 to -17.6 dBm or lower at every corner, the via left out of Gm3's output fails LVS,
-and a reset code written as 31 fails the logic bench.
+planted faults are caught: the triode devices at the minimum length move gm_linearity to 48.8% or more at every
+corner, gm_in drawn as a copy of gm_cell with its pair at the minimum length drops the model's iip3 to -12.9 dBm
+(slow_hot) or lower, the via left out of Gm3's output fails LVS, and a reset code written as 31 fails the logic
+bench.
 
-The tune bench gives the centre at both ends of each range, for one biquad with a gm_in as its next stage. The
-extracted figures come from the same run, the schematic ones from `signoff sim signoff/kouri-track.toml tune
---schematic` on the same cells, whose biquad carries no estimated wire loads.
+The start-up deck (`benches/startup.sp`) ramps supply and reference in 1 us at code 32 from the operating point with
+every source at zero, and in 20 ns from every node at zero (uic) at codes 0 and 63, each with 2 us of record past
+the row. Every Gm-cell load finger hangs on its cmfb. An earlier load with four of its ten fingers on a fixed bias
+left both biquads in a common-mode oscillation after a fast ramp at code 0 and fast_cold (`doc/failures.rst`).
 
-| Corner | High range, code 0 / 63, extracted | schematic | Low range, code 0 / 63, extracted | schematic |
-|---|---|---|---|---|
-| typical | 373.3 / 75.1 MHz | 460.7 / 77.1 MHz | 204.3 / 38.2 MHz | 263.1 / 39.4 MHz |
-| slow_hot | 315.9 / 59.2 MHz | 390.6 / 60.7 MHz | 171.7 / 30.1 MHz | 221.1 / 31.0 MHz |
-| fast_cold | 433.7 / 94.6 MHz | 531.6 / 97.3 MHz | 239.3 / 48.2 MHz | 307.0 / 49.9 MHz |
-| slow_cold | 379.9 / 71.6 MHz | 466.7 / 73.4 MHz | 207.5 / 36.4 MHz | 265.8 / 37.5 MHz |
+The tune bench gives the centre at both ends of each range, for one biquad with a gm_in as its next stage
+(extracted, same run).
 
-Extraction lowers the top of each range by about 19% against the schematic, mostly through the bank. At the code
-nearest 165 MHz the biquads' Q (select, extracted) lies between 3.61 (slow_hot) and 5.12 (fast_cold). Q follows Gm
-while most of the residual conductance is rppd, which follows neither process nor temperature, so Q is lowest at
-slow_hot.
+| Corner | High range, code 0 / 63 | Low range, code 0 / 63 |
+|---|---|---|
+| typical | 373.7 / 75.2 MHz | 204.5 / 38.2 MHz |
+| slow_hot | 316.3 / 59.3 MHz | 172.0 / 30.1 MHz |
+| fast_cold | 434.0 / 94.7 MHz | 239.5 / 48.3 MHz |
+| slow_cold | 380.2 / 71.7 MHz | 207.6 / 36.4 MHz |
 
-The model (`model/kouri_track.va`, described in `doc/model.rst`) takes Gm and its third-order term from DC sweeps of
-gm_cell and gm_in, the driver's gain from its AC run, and the capacitance and residual conductance of nodes A and B
-from the extracted biquad at every code of both ranges, all at the corner in use.
+At the code nearest 165 MHz the biquads' Q (select, extracted) lies between 3.61 (slow_hot) and 5.11 (fast_cold). Q
+follows Gm while most of the residual conductance is rppd, which follows neither process nor temperature, so Q is
+lowest at slow_hot.
 
-| Corner | model_f0 (worst code) | iip3, high range (code) | iip3, low range (code) | main rej3 | main wanted tone |
+The model (`model/kouri_track.va`, described in `doc/model.rst`) takes each cell's transconductance with its
+input and output terms from sweeps of gm_cell and gm_in, the input coupling and the driver's gain and cubic term,
+and the capacitance, its cubic term and the residual conductance of nodes A and B from the extracted biquad, all at
+the corner in use. The `twotone` bench runs the 160 and 170 MHz two-tone on the transistors and on the model at
+the same code and the same levels (-34 and -28 dBm a tone), and quotes an intercept only where both products grow
+by 3 +- 0.5 dB per dB.
+
+| Corner | model_f0 (worst code, high range) | iip3, model, high / low range | twotone, transistors / model (high) | main rej3 | main wanted tone |
 |---|---|---|---|---|---|
-| typical | 0.58 % (high, 23) | 4.34 dBm (20) | 4.63 dBm (3) | 43.4 dB | 107.2 mV |
-| slow_hot | 0.80 % (high, 20) | 7.59 dBm (13) | 7.36 dBm (1) | 40.7 dB | 82.5 mV |
-| fast_cold | 0.47 % (high, 28) | -0.63 dBm (28) | -0.57 dBm (7) | 43.6 dB | 111.1 mV |
-| slow_cold | 0.66 % (high, 17) | 1.20 dBm (19) | 0.98 dBm (3) | 38.8 dB | 121.5 mV |
+| typical | 0.47 % (23) | 6.00 / 5.74 dBm | 5.45 / 6.04 dBm | 42.7 dB | 108.7 mV |
+| slow_hot | 0.65 % (17) | 7.58 / 8.07 dBm | 7.34 / 7.58 dBm | 39.6 dB | 82.8 mV |
+| fast_cold | 0.38 % (28) | 5.09 / 4.90 dBm | 6.34 / 5.43 dBm | 42.6 dB | 114.7 mV |
+| slow_cold | 0.54 % (17) | -1.52 / -1.94 dBm | -1.14 / -1.52 dBm | 37.5 dB | 122.6 mV |
 
-The same two-tone on the transistors (`make twotone`, extracted biquads, one run, recorded in `doc/model.rst`)
-gives 7.2 and 8.2 dBm at typical and 5.2 and 4.2 dBm at fast_cold in the high and low range, so the model reads
-3 to 6 dB low. main measures 250 ns after reset, about 225 ns after tune_ctrl loads the code: the bank plates that
-switch at the load kick the nodes' common mode, and the cmfb takes about 200 ns to bring it back
+The lowest intercept lies at slow_cold, where the loads keep the least headroom, on the model and on the
+transistors alike. main measures 250 ns after reset, about 225 ns after tune_ctrl loads the code: the bank plates
+that switch at the load kick the nodes' common mode, and the cmfb takes about 200 ns to bring it back
 (`doc/failures.rst`).
+
+The noise bench prints, beside the input noise and the noise figure, the share of each biquad and of each kind of
+device (about 55% loads, 20% triode devices, 14% pairs, 7.5% gm_in, 1.6 to 1.9% cmfb and 0.3 to 0.5% driver at every
+corner). The gain
+plan (`doc/gain_plan.rst`) weighs gain, load and scale against noise figure and intercept.
 
 The unmet stretch rows, the crossing Q spread and the driver's budgets stay listed in `signoff/pending`, and CI prints
 that list. The crossings of the ranges are in `doc/crossings.rst`, the datasheet in `doc/datasheet.rst`.
