@@ -162,7 +162,7 @@ channel is fixed per corner. The tables give the code whose whole-filter centre 
 corner, as found by the testbenches' code search. Calibration against a replica biquad is not part of this IP.
 
 The ends of each range below are the centres of one extracted biquad with a gm_in as its next stage, from the tune
-bench of the sign-off run of commit a2de667 (CI, clean clone).
+bench of the sign-off run of commit b32d47c (CI, clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -173,28 +173,28 @@ bench of the sign-off run of commit a2de667 (CI, clean clone).
      - Low range, code 0
      - Low range, code 63
    * - typical
-     - 373.3 MHz
-     - 75.1 MHz
-     - 204.3 MHz
+     - 373.7 MHz
+     - 75.2 MHz
+     - 204.5 MHz
      - 38.2 MHz
    * - slow_hot
-     - 315.9 MHz
-     - 59.2 MHz
-     - 171.7 MHz
+     - 316.3 MHz
+     - 59.3 MHz
+     - 172.0 MHz
      - 30.1 MHz
    * - fast_cold
-     - 433.7 MHz
-     - 94.6 MHz
-     - 239.3 MHz
-     - 48.2 MHz
+     - 434.0 MHz
+     - 94.7 MHz
+     - 239.5 MHz
+     - 48.3 MHz
    * - slow_cold
-     - 379.9 MHz
-     - 71.6 MHz
-     - 207.5 MHz
+     - 380.2 MHz
+     - 71.7 MHz
+     - 207.6 MHz
      - 36.4 MHz
 
 The fixed codes for the two channels that the specification names are taken from the select bench (165 MHz) and
-the hd3 bench (100 MHz) of the sign-off run of commit a2de667. Each entry gives the code and the whole filter's
+the hd3 bench (100 MHz) of the sign-off run of commit b32d47c. Each entry gives the code and the whole filter's
 centre at that code.
 
 .. list-table::
@@ -208,17 +208,17 @@ centre at that code.
    * - typical
      - 20 (163.9 MHz)
      - 3 (167.3 MHz)
-     - 43 (100.2 MHz)
+     - 43 (100.3 MHz)
      - 15 (99.5 MHz)
    * - slow_hot
-     - 13 (165.4 MHz)
+     - 13 (165.5 MHz)
      - 0 (169.4 MHz)
-     - 31 (100.3 MHz)
-     - 9 (101.6 MHz)
+     - 31 (100.4 MHz)
+     - 9 (101.7 MHz)
    * - fast_cold
-     - 28 (166.2 MHz)
-     - 7 (164.4 MHz)
-     - 58 (100.7 MHz)
+     - 28 (166.3 MHz)
+     - 7 (164.3 MHz)
+     - 59 (99.3 MHz)
      - 22 (99.6 MHz)
    * - slow_cold
      - 19 (164.0 MHz)
@@ -229,7 +229,7 @@ centre at that code.
 Results
 -------
 
-The results below come from the sign-off run of commit a2de667 (CI, clean clone). In the Source column, extracted
+The results below come from the sign-off run of commit b32d47c (CI, clean clone). In the Source column, extracted
 means that the drawn biquad is simulated from its extraction (capacitance only), with the bias block, driver and
 input coupling as schematics with estimated wire loads. Schematic means the cell schematics alone. Where a row is
 taken in both ranges, the entry gives the high range first. Figures taken "at the code nearest F" use the codes
@@ -251,15 +251,15 @@ rows 20 at typical and at fast_cold.
      - at most 50
      - 38.2
      - 30.1
-     - 48.2
+     - 48.3
      - 36.4
      - extracted
    * - highest centre of the high range (MHz)
      - at least 300
-     - 373.3
-     - 315.9
-     - 433.7
-     - 379.9
+     - 373.7
+     - 316.3
+     - 434.0
+     - 380.2
      - extracted
    * - highest low-range centre over lowest high-range centre
      - at least 1
@@ -270,73 +270,73 @@ rows 20 at typical and at fast_cold.
      - extracted
    * - largest centre step between adjacent codes (%)
      - at most 8
-     - 6.37 / 6.95
-     - 7.04 / 7.63
-     - 5.88 / 6.34
-     - 7.05 / 7.67
+     - 6.38 / 6.97
+     - 7.03 / 7.64
+     - 5.87 / 6.33
+     - 7.04 / 7.67
      - extracted
    * - -3 dB bandwidth at the code nearest 165 MHz (MHz)
      - 10 to 50
      - 23.4 / 24.7
      - 28.5 / 29.3
-     - 21.4 / 21.0
-     - 21.6 / 22.7
+     - 21.3 / 21.0
+     - 21.7 / 22.7
      - extracted
    * - passband gain from the open-circuit source at the code nearest 165 MHz (dB)
      - none
-     - -9.95 / -10.41
-     - -13.11 / -13.51
-     - -7.84 / -8.04
-     - -8.64 / -9.13
+     - -9.81 / -10.27
+     - -12.97 / -13.37
+     - -7.70 / -7.91
+     - -8.52 / -9.01
      - extracted
    * - Q of each biquad at the code nearest 165 MHz, both ranges
      - none
      - 4.24 to 4.48
      - 3.61 to 3.78
-     - 4.78 to 5.12
-     - 4.60 to 4.85
+     - 4.79 to 5.11
+     - 4.60 to 4.84
      - extracted
    * - passband gain over the response at three times the centre, code nearest 100 MHz (dB)
      - at least 30
-     - 43.2 / 42.8
-     - 40.2 / 39.9
-     - 45.2 / 44.9
-     - 44.6 / 44.3
+     - 43.1 / 42.8
+     - 40.1 / 39.8
+     - 45.1 / 44.9
+     - 44.5 / 44.2
      - extracted
    * - whole IP in transient, tone at the centre over the tone at three times it, high range, code nearest 100 MHz (dB)
      - at least 30
-     - 43.4
-     - 40.7
-     - 43.6
-     - 38.8
+     - 42.7
+     - 39.6
+     - 42.6
+     - 37.5
      - extracted
    * - impulse response, late over early deviation, worst sample, high range
      - at most 0.1
      - not taken
-     - 0.00090
-     - 0.0108
+     - 0.00089
+     - 0.0101
      - not taken
      - extracted
    * - Q of each biquad over the mismatch samples, high range
      - 3.15 to 5.85
      - not taken
-     - 3.54 to 3.85
-     - 4.74 to 5.24
+     - 3.54 to 3.83
+     - 4.77 to 5.22
      - not taken
      - extracted
    * - supply current, high range (mA)
      - at most 10
-     - 7.45
+     - 7.75
      - not taken
      - not taken
      - not taken
      - extracted
    * - settling after a supply ramp, high range (us)
      - at most 2
-     - 0.018
-     - 0.018
-     - 0.016
-     - 0.095
+     - 0.24
+     - 0.30
+     - 0.20
+     - 0.29
      - extracted
    * - Gm change of one gm_cell over +-75 mV of differential input (%)
      - at most 3
@@ -354,57 +354,97 @@ rows 20 at typical and at fast_cold.
      - schematic
    * - lowest phase margin of the common-mode loops, both ranges, codes 0 and 63 (deg)
      - at least 45
-     - 83.2
-     - 79.6
-     - 77.5
-     - 82.3
+     - 95.3
+     - 93.6
+     - 88.3
+     - 96.0
      - schematic
    * - model centre against the extracted biquad's, worst of 64 codes in each range (%)
      - at most 3
-     - 0.58
-     - 0.80
      - 0.47
-     - 0.66
+     - 0.65
+     - 0.38
+     - 0.54
      - model, extracted biquad
    * - IIP3 from a 160 and 170 MHz two-tone at the code nearest 165 MHz, available from the source (dBm)
      - at least -10
-     - 4.34 / 4.63
-     - 7.59 / 7.36
-     - -0.63 / -0.57
-     - 1.20 / 0.98
+     - 6.00 / 5.74
+     - 7.58 / 8.07
+     - 5.09 / 4.90
+     - -1.52 / -1.94
      - model
    * - the same, stretch
      - at least 0
      - met
      - met
-     - missed
      - met
+     - missed
      - model
    * - noise figure at the code nearest 165 MHz against 50 ohm, estimated from .noise (dB)
      - at most 20 (stretch)
      - 38.8 / 42.0
      - 41.4 / 44.7
-     - 36.9 / 39.7
+     - 36.9 / 39.8
      - 37.6 / 40.8
      - extracted
 
 Every row with a limit is met. The two stretch rows, which gate nothing, are missed: the noise figure everywhere,
-and an IIP3 of 0 dBm at fast_cold by 0.63 dB. The model's figures take their parameters from the gm_cell, gm_in
-and driver schematics and from the extracted biquad at the same corner (see the model's own description in
-``doc/model.rst``). The same two-tone on the transistor filter, run once outside sign-off (``make twotone``), gives
-7.2 and 8.2 dBm at typical and 5.2 and 4.2 dBm at fast_cold in the high and low range, so the model's IIP3 is
-pessimistic by 3 to 6 dB.
+and an IIP3 of 0 dBm at slow_cold by 1.94 dB. The model's figures take their parameters from the gm_cell, gm_in
+and driver schematics, the input coupling and the extracted biquad at the same corner (see the model's own
+description in ``doc/model.rst``). The same two-tone on the transistor filter (``twotone``, high range, -34 and
+-28 dBm a tone) gives 5.45, 7.34, 6.34 and -1.14 dBm at typical, slow_hot, fast_cold and slow_cold, within 0.9 dB of
+the model at every corner, so slow_cold is the filter's own lowest intercept. The settling row is the worst of three
+ramps a corner: 1 us at code 32, and 20 ns from every node at zero at codes 0 and 63.
+
+Noise
+-----
+
+The noise figure is an estimate from ``.noise``. The noise bench splits the input-referred noise power by block and
+by kind of device. In the sign-off run of commit b32d47c the split is nearly the same at every corner and range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Share of the input noise power
+   * - biquad 1 / biquad 2
+     - 24 to 39% / 60 to 75%
+   * - PMOS loads of Gm3 and Gm4
+     - 54 to 55%
+   * - triode devices of Gm3 and Gm4
+     - 20 to 21%
+   * - input pairs of Gm3 and Gm4
+     - 14%
+   * - gm_in, every device
+     - 7.2 to 7.6%
+   * - cmfb with its sense resistors
+     - 1.6 to 1.9%
+   * - NRL, driver, input coupling, bias
+     - below 1% each
+
+Biquad 2's share is largest at slow_hot, where the gain of biquad 1 is lowest. Its node noise reaches the input
+divided by the gain of both biquads, so it falls only with the total gain, which the intercept bounds. The gain plan
+(``doc/gain_plan.rst``) gives the measured trade.
+
+Start-up
+--------
+
+Every Gm-cell load is driven by its node's cmfb, so after any supply ramp the cmfb can bring each node back to vcm
+whatever the tails do. The start-up row is the worst of three ramps of supply and reference at every corner: 1 us
+at code 32 from the operating point with every source at zero, and 20 ns from every node at zero at codes 0 and 63.
+Every integrator node settles within 20 mV of its reference in 0.30 us or less after the ramp (slow_hot), with no
+differential latch after a 200 mV kick at the input.
 
 After a code change the filter needs about 200 ns to settle. The bank plates that switch pull the common mode of
 the integrator nodes (by 75 mV at typical for a load from code 32 to code 43, from a record of the whole-IP
-transient to 400 ns), and the common-mode loops bring it back over that time, with the passband gain following. The whole-IP transient above loads its code through tune_ctrl and measures from 225 ns after the
+transient to 400 ns), and the common-mode loops bring it back over that time, with the passband gain following. The whole-IP transient of the results loads its code through tune_ctrl and measures from 225 ns after the
 load.
 
 Drawn biquad
 ------------
 
 One biquad is drawn in Magic with the kit's device generators and is signed off in its own configuration. The
-figures below come from that configuration in the sign-off run of commit a2de667, which ends in SIGNOFF PASS.
+figures below come from that configuration in the sign-off run of commit b32d47c, which ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -416,16 +456,16 @@ figures below come from that configuration in the sign-off run of commit a2de667
      - no violation
      - layout
    * - LVS
-     - 1082 devices and 17 ports match
+     - 1086 devices and 16 ports match
      - layout
    * - area
-     - 0.148 mm2
+     - 0.147 mm2
      - layout
    * - wiring capacitance of all nets
-     - 8.0 pF
+     - 7.9 pF
      - extracted
    * - highest centre of the high range, typical / slow_hot / fast_cold / slow_cold
-     - 373.3 / 315.9 / 433.7 / 379.9 MHz
+     - 373.7 / 316.3 / 434.0 / 380.2 MHz
      - extracted
 
 Low range
@@ -466,7 +506,7 @@ The register is placed and routed with the kit's stock OpenROAD flow (``make flo
 loaded with four inverter inputs (12.2 fF), and timed at the slow and the fast corner with a 5% derate. Its
 self-checking testbench loads every code in both ranges, checks holds, resets between edges and resets together with
 a load, and the reset test checks that no output is unknown after reset with the inputs unknown. The figures come
-from the sign-off run of commit a2de667.
+from the sign-off run of commit b32d47c.
 
 .. list-table::
    :header-rows: 1
@@ -539,7 +579,7 @@ Plots
 -----
 
 ``make plots`` draws the curves below with ``scripts/plots.tcl`` from the spec folder of a sign-off run. Those shown
-come from the sign-off run of commit a2de667. The Gm curves come from the ``make gmratio`` run above.
+come from the sign-off run of commit b32d47c. The Gm curves come from the ``make gmratio`` run above.
 
 .. figure:: plots/tuning.png
 

@@ -309,8 +309,8 @@ Planted fault
 -------------
 
 The figures of this section are those of the model before its output, charge, coupling and driver terms and its
-third-order term at the tones, on
-a2de667; the fault has not been run on the present model.
+third-order term at the tones, on a2de667. On the present model and cells (CI run on b32d47c) the fault gives
+-15.5, -12.9, -14.8 and -25.8 dBm at typical, slow_hot, fast_cold and slow_cold, against the -10 dBm row.
 
 ``tests/faults/gm_in_copy_with_short_pair.patch`` draws gm_in as a full copy of gm_cell with its input pair at the
 kit's minimum length (0.13 um instead of 0.3 um), in its schematic and its layout script alike. Gm1 then lies

@@ -136,9 +136,9 @@ common centroid between dummies.
 
 | Figure | Value |
 |---|---|
-| size | 0.148 mm2 (about 425 by 350 um) |
-| wiring capacitance of all nets (pex) | 8.0 pF |
-| node A (outp, outn), a side | 299 and 307 fF, 31 fF of it between them |
+| size | 0.147 mm2 (about 425 by 350 um) |
+| wiring capacitance of all nets (pex) | 7.9 pF |
+| node A (outp, outn), a side | 299 and 307 fF, 30 fF of it between them |
 | node B (bp, bn), a side | 266 and 274 fF, 20 fF of it between them |
 
 ![the drawn biquad](doc/plots/biquad_layout.png)
