@@ -159,15 +159,4 @@ foreach name $names {
     }
 }
 
-# today through the variant path must read as today
-if {[dict exists $figures today] && [dict exists $figures same]} {
-    if {[lsort [dict keys [dict get $figures today]]] ne [lsort [dict keys [dict get $figures same]]]} {
-        error "gainplan: the copied cells reach the target in other ranges than today's"
-    }
-    dict for {range intercept} [dict get $figures today] {
-        set copy [dict get $figures same $range]
-        if {abs($copy - $intercept) > 0.01} {
-            error "gainplan: the copied cells read [format %.3f $copy] dBm against today's [format %.3f $intercept] dBm in the [filter::range_name $range] range, so cells/ differs from the configuration's netlist"
-        }
-    }
-}
+variant::check_same $figures intercept dBm

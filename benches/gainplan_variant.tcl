@@ -121,14 +121,7 @@ proc variant::resize {line widths fingers area length} {
 
 proc variant::read_cell {name} {
     variable cells
-    set path [file join $cells $name.spice]
-    if {![file readable $path]} {
-        error "gainplan: no cell $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
+    return [sim::netlist_text [file join $cells $name.spice]]
 }
 
 # The lines of one subcircuit of a cell file under a new name. renames maps the subcircuits it instantiates to
@@ -292,4 +285,21 @@ proc variant::compile_split {root folder} {
         error "gainplan: openvaf wrote no $osdi"
     }
     return [list $osdi $names]
+}
+
+# Today's circuit written through the copies ("same") must read as today, or cells/ differs from the
+# configuration's netlist. figures maps a candidate to {range value}.
+proc variant::check_same {figures what unit} {
+    if {![dict exists $figures today] || ![dict exists $figures same]} {
+        return
+    }
+    if {[lsort [dict keys [dict get $figures today]]] ne [lsort [dict keys [dict get $figures same]]]} {
+        error "gainplan: the copied cells reach the target in other ranges than today's"
+    }
+    dict for {range value} [dict get $figures today] {
+        set copy [dict get $figures same $range]
+        if {abs($copy - $value) > 0.01} {
+            error "gainplan: the copied cells read [format %.3f $copy] $unit of $what against today's [format %.3f $value] $unit in the [filter::range_name $range] range, so cells/ differs from the configuration's netlist"
+        }
+    }
 }

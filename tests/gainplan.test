@@ -193,4 +193,12 @@ test split-model-twice {a parameter declared twice fails} -body {
     variant::split_model [string map {"    parameter real gain" "    parameter real gm_in = 1.0;\n    parameter real gain"} $model]
 } -returnCodes error -match glob -result "*declares gm_in 2 times*"
 
+test same-check {today's circuit through the copies must read as today within 0.01} -body {
+    set equal [dict create today {1 40.00 0 43.00} same {1 40.005 0 43.00}]
+    set apart [dict create today {1 40.00 0 43.00} same {1 40.02 0 43.00}]
+    set ranges [dict create today {1 40.00 0 43.00} same {1 40.00}]
+    list [catch {variant::check_same $equal NF dB}] [catch {variant::check_same $apart NF dB} one] \
+        [catch {variant::check_same $ranges NF dB} two] [string match *40.020* $one] [string match *other\ ranges* $two]
+} -result {0 1 1 1 1}
+
 cleanupTests
