@@ -82,3 +82,8 @@ Q follows Gm over temperature and process, while most of the residual conductanc
 With 40 fixed-seed samples at each of the two crossings that set its extremes, every biquad's Q stays inside the
 band that stable_q holds at fast_cold and slow_hot, but the highest sample (fast_cold_highpass, sample 10) keeps
 only 0.04 of margin. The case stands in ``signoff/pending`` as ``crossing_q_spread``.
+
+Since every load finger of the Gm cells hangs on its cmfb, ``make crossings-stable`` at fast_cold_highpass gives Q
+from 5.29 to 5.70 (sample 31) over the same 40 samples, decay 0.0184 or less, so the highest sample keeps 0.15 of
+margin. fast_hot_low and the other crossings above were not run again after that change. The start-up deck's fast
+ramps from zero at codes 0 and 63 were not run at the crossings either.
