@@ -27,6 +27,8 @@ namespace eval variant {
         load_08 {load_l 0.8}
         load_10 {load_l 1.0}
         narrow {load_w 0.5}
+        wide {load_w 1.5}
+        short {load_l 0.35}
         scale_13 {scale 1.3}
         scale_2 {scale 2}
         quiet {load_l 1.0 scale 1.3}

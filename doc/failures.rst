@@ -182,3 +182,18 @@ Noise figure
     The noise of each node falls only with the gain ahead of it or with the current, and the gain ahead of gm_cell
     sets the intercept one dB for one dB. With the intercept held at 0 dBm, the three levers together reach about
     35 dB at fast_cold and 40 dB at slow_hot, so the stretch row stays unmet.
+
+Intercept at slow_cold
+    With its output, charge, coupling and driver terms the model puts the lowest intercept at slow_cold, as the
+    transistors do: -1.52 / -1.94 dBm, high / low range (iip3 bench, CI run on b32d47c), where the loads keep the
+    least headroom. Three changes were tried against today's schematic at slow_cold with the gain plan's benches
+    (``signoff sim benches/gainplan.toml gainplan_model gainplan_noise --corner slow_cold --schematic``, today
+    -1.32 / -1.85 dBm and 37.3 / 40.3 dB there):
+
+    * loads 1.5 times wider, for a smaller saturation voltage: -1.57 / -1.31 dBm, noise figure 0.2 dB higher;
+    * loads at L = 0.35 um: -0.60 / -0.95 dBm, but Q falls by 7% and the noise figure rises by 0.6 to 0.8 dB;
+    * Gm1/Gm of 1/8 in biquad 1: +0.50 / +0.05 dBm, which meets the stretch row, at 2.3 dB more noise figure.
+
+    Only less gain meets the 0 dBm stretch row there, and it trades the noise figure one dB for one dB. It also
+    makes the two biquads differ, so each would need its own drawn biquad, tune and cmfb runs. None is built, and
+    the row stays listed.
