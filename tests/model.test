@@ -227,8 +227,8 @@ test phasor-sign {a cosine reads as real and a sine as negative imaginary} -body
         lappend cosines [expr {0.3 * cos(2 * acos(-1) * 100e6 * $time)}]
         lappend sines [expr {0.3 * sin(2 * acos(-1) * 100e6 * $time)}]
     }
-    concat [lmap value [model::phasor $times $cosines 100e6 0.0 10e-9] {format %.4f [expr {abs($value) < 1e-6 ? 0.0 : $value}]}] \
-        [lmap value [model::phasor $times $sines 100e6 0.0 10e-9] {format %.4f [expr {abs($value) < 1e-6 ? 0.0 : $value}]}]
+    concat [lmap value [measure::phasor $times $cosines 100e6 0.0 10e-9] {format %.4f [expr {abs($value) < 1e-6 ? 0.0 : $value}]}] \
+        [lmap value [measure::phasor $times $sines 100e6 0.0 10e-9] {format %.4f [expr {abs($value) < 1e-6 ? 0.0 : $value}]}]
 } -result {0.3000 0.0000 0.0000 -0.3000}
 
 # node charge

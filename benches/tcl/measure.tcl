@@ -172,6 +172,13 @@ proc measure::reaches {low_centre high_centre target} {
 # waveforms
 
 proc measure::tone {times values freq start stop} {
+    lassign [phasor $times $values $freq $start $stop] real imaginary
+    return [expr {hypot($real, $imaginary)}]
+}
+
+# complex amplitude {real imaginary} of one frequency over a window: a cosine reads as real, a sine as negative
+# imaginary
+proc measure::phasor {times values freq start stop} {
     if {$stop <= $start} {
         error "measure: an empty window"
     }
@@ -182,13 +189,16 @@ proc measure::tone {times values freq start stop} {
     set cosines {}
     set sines {}
     foreach time $times value $values {
+        if {![string is double -strict $value] || [catch {expr {$value * 1.0}}]} {
+            error "measure: a record value is not a number: $value"
+        }
         set angle [expr {2.0 * $pi * $freq * $time}]
         lappend cosines [expr {$value * cos($angle)}]
         lappend sines [expr {$value * sin($angle)}]
     }
-    set in_phase [lindex [integrate $times $cosines $start $stop] 0]
-    set quadrature [lindex [integrate $times $sines $start $stop] 0]
-    return [expr {2.0 / ($stop - $start) * hypot($in_phase, $quadrature)}]
+    set scale [expr {2.0 / ($stop - $start)}]
+    return [list [expr {$scale * [lindex [integrate $times $cosines $start $stop] 0]}] \
+        [expr {-$scale * [lindex [integrate $times $sines $start $stop] 0]}]]
 }
 
 # trapezoidal integral over the samples inside the window, and the span that they cover

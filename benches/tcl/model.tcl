@@ -233,34 +233,13 @@ proc model::tone_cubic {times volts currents products start} {
     set last [lindex $times end]
     set sum 0.0
     foreach freq $products {
-        set cube [phasor $times $cubes $freq $first $last]
+        set cube [measure::phasor $times $cubes $freq $first $last]
         if {[lindex $cube 0] == 0 && [lindex $cube 1] == 0} {
             error "model: the input holds no [format %g [expr {$freq / 1e6}]] MHz product to fit against"
         }
-        set sum [expr {$sum + [lindex [measure::complex_divide [phasor $times $currents $freq $first $last] $cube] 0]}]
+        set sum [expr {$sum + [lindex [measure::complex_divide [measure::phasor $times $currents $freq $first $last] $cube] 0]}]
     }
     return [expr {$sum / [llength $products]}]
-}
-
-# complex amplitude {real imaginary} of one frequency over a window, as measure::tone reads its magnitude
-proc model::phasor {times values freq start stop} {
-    if {$stop <= $start} {
-        error "model: an empty window"
-    }
-    set pi [expr {acos(-1.0)}]
-    set cosines {}
-    set sines {}
-    foreach time $times value $values {
-        if {![string is double -strict $value] || [catch {expr {$value * 1.0}}]} {
-            error "model: a record value is not a number: $value"
-        }
-        set angle [expr {2.0 * $pi * $freq * $time}]
-        lappend cosines [expr {$value * cos($angle)}]
-        lappend sines [expr {$value * sin($angle)}]
-    }
-    set scale [expr {2.0 / ($stop - $start)}]
-    return [list [expr {$scale * [lindex [measure::integrate $times $cosines $start $stop] 0]}] \
-        [expr {-$scale * [lindex [measure::integrate $times $sines $start $stop] 0]}]]
 }
 
 # least squares through the normal equations, solved by elimination with partial pivoting
