@@ -36,15 +36,16 @@ set data [list "vrange_d range_d 0 [expr {$range ? $vdd : 0}]"]
 foreach bit {5 4 3 2 1 0} level [fixture::bits $code] {
     lappend data "vcode_d$bit code_d$bit 0 [expr {$level ? $vdd : 0}]"
 }
+lappend data "vpd_load pd_load 0 0" "vpd_d pd_d 0 0"
 set bridge [list \
-    "ain \[clk rst_n load range_d code_d5 code_d4 code_d3 code_d2 code_d1 code_d0\] \[dclk drst dload drange d5 d4 d3 d2 d1 d0\] to_logic" \
+    "ain \[clk rst_n load range_d code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 pd_load pd_d\] \[dclk drst dload drange d5 d4 d3 d2 d1 d0 dpd_load dpd\] to_logic" \
     ".model to_logic adc_bridge in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}] rise_delay=10p fall_delay=10p" \
-    "atune \[dclk drst dload drange d5 d4 d3 d2 d1 d0\] \[qrange q5 q4 q3 q2 q1 q0\] tune_ctrl" \
+    "atune \[dclk drst dload drange d5 d4 d3 d2 d1 d0 dpd_load dpd\] \[qrange q5 q4 q3 q2 q1 q0 qpd\] tune_ctrl" \
     ".model tune_ctrl d_cosim simulation=\"ivlng\" sim_args=\[\"tune_ctrl.vvp\"\]" \
-    "aout \[qrange q5 q4 q3 q2 q1 q0\] \[range_x code5_x code4_x code3_x code2_x code1_x code0_x\] to_pins" \
+    "aout \[qrange q5 q4 q3 q2 q1 q0 qpd\] \[range_x code5_x code4_x code3_x code2_x code1_x code0_x pd_x\] to_pins" \
     ".model to_pins dac_bridge out_low=0 out_high=$vdd t_rise=$edges t_fall=$edges"]
 # each register output drives its pin through the on-resistance of a small logic driver
-foreach pin {range code5 code4 code3 code2 code1 code0} {
+foreach pin {range code5 code4 code3 code2 code1 code0 pd} {
     set wire [expr {$pin eq "range" ? "range_hi" : $pin}]
     lappend bridge "rdrive_$pin ${pin}_x $wire 300"
 }
@@ -71,7 +72,7 @@ set control [list .control "set wr_singlescale" "tran $step [expr {$stop + 2e-9}
     "let vout = v(out_p) - v(out_n)" "wrdata tones.txt vout"]
 set before 15e-9
 set after [expr {$stop - 1e-9}]
-foreach pin {range_hi code5 code4 code3 code2 code1 code0} {
+foreach pin {range_hi code5 code4 code3 code2 code1 code0 pd} {
     lappend control "meas tran ${pin}_before find v($pin) at=$before" "meas tran ${pin}_after find v($pin) at=$after"
 }
 set plate_nodes {}
@@ -93,9 +94,9 @@ if {$plates} {
 lappend control .endc
 set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] [fixture::solver] [list ".options reltol=1e-3"] $control] kouri_track]
 
-# the pins hold the reset state before the load and the loaded code after it
-foreach {when levels} [list before [concat 1 [fixture::bits 32]] after [concat $range [fixture::bits $code]]] {
-    foreach pin {range_hi code5 code4 code3 code2 code1 code0} level $levels {
+# the pins hold the reset state before the load and the loaded code after it, with pd low throughout
+foreach {when levels} [list before [concat 1 [fixture::bits 32] 0] after [concat $range [fixture::bits $code] 0]] {
+    foreach pin {range_hi code5 code4 code3 code2 code1 code0 pd} level $levels {
         set volts [sim::value $log ${pin}_$when]
         if {abs($volts - $level * $vdd) > 0.1 * $vdd} {
             error "main: $pin is $volts V $when the load, not the level that tune_ctrl should give"

@@ -13,9 +13,13 @@ set inputs [all_inputs -no_clocks]
 set outputs [all_outputs]
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 
-# Every output drives the bit drivers of four cap banks. The load is four sg13g2_inv_1 inputs at 3.06 fF,
+# Range and code drive the bit drivers of four cap banks. The load is four sg13g2_inv_1 inputs at 3.06 fF,
 # their capacitance in the fast Liberty, the largest of the three corners.
-set_load 0.0122 $outputs
+set_load 0.0122 [get_ports {range_hi code*}]
+
+# pd drives the power-down inverter and clamps of the bias block, 11.5 um of minimum-length gate. In ngspice
+# they take 5.7 to 5.8 times the charge of an sg13g2_inv_1 input at every corner, so the load is six such inputs.
+set_load 0.0184 [get_ports pd]
 
 # ports
 set outside [at_mean_arrival clk]
