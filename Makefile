@@ -12,12 +12,16 @@ build/rtl/tune_ctrl.vvp: rtl/tune_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-layout: build/layout/biquad.gds
+# every drawn block has one script of its own name, which writes build/layout/NAME.gds
+DRAWN := biquad driver coupling bias
+layout: $(DRAWN:%=build/layout/%.gds)
 
-build/layout/biquad.gds: layout/*.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p $(dir $@)
-	$(MAGIC) layout/biquad.tcl > build/layout/biquad.log 2>&1 || (tail -20 build/layout/biquad.log; exit 1)
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -s $@
+
+build/layout/biquad.gds: layout/gm_cell.tcl layout/gm_in.tcl layout/cmfb.tcl layout/cap_bank.tcl
 
 model: build/model/kouri_track.osdi
 

@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 iref vdd iref 100u
 vrange range_hi 0 {vdd}
 
-xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
+xbias vdd 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias
 
 * gate loads of the filter and driver
 xload1 0 vb_n 0 0 sg13_lv_nmos w=1000u l=0.5u ng=200

@@ -4,7 +4,7 @@ vsupply vdd 0 {vdd}
 
 * bias block; the bench's fixed levels copy its vcm through ideal buffers
 iref vdd iref dc 100u
-xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
+xbias vdd 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias
 ecm cm 0 vcm 0 1
 vrange range_hi 0 dc 0
 
@@ -26,8 +26,8 @@ rsn sn inn 25
 xgm1 vdd 0 inp inn ap an vcmfb_ga vb_n en_b gm_in
 xgm3 vdd 0 ap an bp bn vcmfb_gb vb_n en_b gm_cell
 xgm4 vdd 0 bn bp ap an vcmfb_ga vb_n en_b gm_cell
-xcma vdd 0 ap an vcm vcmfb_da vb_cm en_b cmfb
-xcmb vdd 0 bp bn vcm vcmfb_db vb_cm en_b cmfb
+xcma vdd 0 ap an vcm vcmfb_da vb_cm en_b pd_b cmfb
+xcmb vdd 0 bp bn vcm vcmfb_db vb_cm en_b pd_b cmfb
 xbanka vdd 0 ap an b5 b4 b3 b2 b1 b0 cap_bank
 xbankb vdd 0 bp bn b5 b4 b3 b2 b1 b0 cap_bank
 
@@ -74,7 +74,7 @@ vqn qn cm dc 0
 * a second cmfb alone, for the admittance its sense network adds
 vsensep sensep cm dc 0 ac 0
 vsensen sensen cm dc 0 ac 0
-xsense vdd 0 sensep sensen vcm vcmfb_s vb_cm en_b cmfb
+xsense vdd 0 sensep sensen vcm vcmfb_s vb_cm en_b pd_b cmfb
 xsenseload vcmfb_s vcmfb_s vdd vdd sg13_lv_pmos w=30u l=0.5u ng=3
 
 * loop probes, cmfb output to load gates

@@ -1,10 +1,13 @@
 driver into the mixer input
+* the blocks around the driver, from their schematics (a configuration that lists them supplies its own)
+.include $ROOT/cells/bias.spice
+.include $ROOT/cells/gm_in.spice
 
 vsupply vdd 0 {vdd}
 vsupply_bias vdd_bias 0 {vdd}
 iref vdd_bias iref 100u
 vrange range_hi 0 {vdd}
-xbias vdd_bias 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
+xbias vdd_bias 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias
 
 * 50 ohm differential source centred on vcm
 vsource_p source_p vcm dc 0 ac 0.5
@@ -34,6 +37,12 @@ ehold_p gm_outp 0 vcm 0 1
 ehold_n gm_outn 0 vcm 0 1
 xgm_in vdd_gm 0 gm_inp gm_inn gm_outp gm_outn vb_p vb_n en_b gm_in
 
+* a copy of one sink at the sink's gate and drain voltages, driven by ideal copies so that it loads nothing; its
+* saturation margin reads the same on the schematic and on the extracted driver, whose devices are renumbered
+ecopy_g copy_g 0 vb_sf 0 1
+ecopy_d copy_d 0 outp 0 1
+xsink_copy copy_d copy_g 0 0 sg13_lv_nmos w=190u l=0.5u ng=38
+
 .control
 op
 let idd = -i(vsupply)*1e3
@@ -41,7 +50,7 @@ let vds = v(outp)
 echo "idd_drv_ma = $&idd"
 echo "sink_vds = $&vds"
 echo "gate_dc = $&v(xdriver.gate_p)"
-let sink_margin = @n.xdriver.xm3.nsg13_lv_nmos[vds] - @n.xdriver.xm3.nsg13_lv_nmos[vdss]
+let sink_margin = @n.xsink_copy.nsg13_lv_nmos[vds] - @n.xsink_copy.nsg13_lv_nmos[vdss]
 echo "sink_sat_margin = $&sink_margin"
 
 ac dec 40 1e5 2e10

@@ -209,7 +209,7 @@ proc variant::lines {tag candidate} {
     }
 
     # each biquad instance takes its own copy below
-    set renames [dict create bias bias_$tag biquad biquad driver driver cparasitic cparasitic]
+    set renames [dict create bias bias_$tag biquad biquad driver driver coupling coupling cparasitic cparasitic]
     foreach line [subcircuit kouri_track kouri_track kouri_track_$tag $renames {}] {
         if {[regexp {^xbq([12]) } $line -> biquad]} {
             set line [regsub {\mbiquad$} [string trim $line] biquad${biquad}_$tag]

@@ -4,7 +4,7 @@ ven en_b 0 {vdd}
 
 * bias block, with its vcm buffered so that the held outputs draw nothing from it
 iref vdd iref 100u
-xbias vdd 0 iref vdd vcm bias_n bias_p vb_cm vb_sf vg_sf en_b_bias bias
+xbias vdd 0 iref vdd 0 vcm bias_n bias_p vb_cm vb_sf vg_sf en_b_bias pd_b bias
 ecm cm 0 vcm 0 1
 
 * differential input around vcm

@@ -88,7 +88,7 @@ set top [subcircuit $netlist gm_cell]
 
 # one cell a ratio, all from the same input and bias, outputs held at vcm
 set lines [list ".options reltol=1e-6 abstol=1e-13" "vdd vdd 0 {vdd}" "ven en_b 0 {vdd}" "iref vdd iref 100u" \
-    "xbias vdd 0 iref vdd vcm bias_n bias_p vb_cm vb_sf vg_sf en_b_bias bias" "ecm cm 0 vcm 0 1" \
+    "xbias vdd 0 iref vdd 0 vcm bias_n bias_p vb_cm vb_sf vg_sf en_b_bias pd_b bias" "ecm cm 0 vcm 0 1" \
     "vid diff 0 0" "einp inp cm diff 0 0.5" "einn inn cm diff 0 -0.5"]
 set widths [dict create]
 foreach ratio $ratios {

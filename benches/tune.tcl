@@ -3,10 +3,10 @@ source [file join [file dirname [info script]] tcl filter.tcl]
 # One biquad with the bias block and a gm_in as its next stage, every code of both ranges.
 proc bench {range {code 0}} {
     set lines [fixture::pins $range $code]
-    lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"
+    lappend lines "xbias vdd 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias"
     set lines [concat $lines [fixture::ac_source]]
     lappend lines "ccouple_p in_p inp 10p" "ccouple_n in_n inn 10p" "rbias_p inp vcm 20k" "rbias_n inn vcm 20k"
-    lappend lines "xbq vdd 0 inp inn ap an vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad"
+    lappend lines "xbq vdd 0 inp inn ap an vcm vb_n vb_cm en_b pd_b code5 code4 code3 code2 code1 code0 biquad"
     # the next stage's outputs are held at vcm, so only its input loads node A
     lappend lines "xnext vdd 0 ap an next_p next_n vb_p vb_n en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1"
     return [concat $lines [fixture::nodeset_lines [fixture::bias_levels] "" {inp inn ap an xbq.bp xbq.bn} {xbq.vcmfb_a xbq.vcmfb_b} {} $range]]
@@ -64,14 +64,14 @@ filter::operating_point [bench 1 32] vcm {xbq a xbq.b} 0 {bias gm_in}
 # current into A and then into B, and the admittance matrix at the code's centre.
 proc open_biquad {range code} {
     set lines [fixture::pins $range $code]
-    lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"
+    lappend lines "xbias vdd 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias"
     lappend lines "rin_p inp vcm 1k" "rin_n inn vcm 1k"
     lappend lines \
         "xgm1 vdd 0 inp inn ap an vcmfb_a vb_n en_b gm_in" \
         "xgm3 vdd 0 ap an bp bn vcmfb_b vb_n en_b gm_cell" \
         "xgm4 vdd 0 bn bp ap an vcmfb_a vb_n en_b gm_cell" \
-        "xcm_a vdd 0 ap an vcm vcmfb_a vb_cm en_b cmfb" \
-        "xcm_b vdd 0 bp bn vcm vcmfb_b vb_cm en_b cmfb" \
+        "xcm_a vdd 0 ap an vcm vcmfb_a vb_cm en_b pd_b cmfb" \
+        "xcm_b vdd 0 bp bn vcm vcmfb_b vb_cm en_b pd_b cmfb" \
         "xbank_a vdd 0 ap an code5 code4 code3 code2 code1 code0 cap_bank" \
         "xbank_b vdd 0 bp bn code5 code4 code3 code2 code1 code0 cap_bank" \
         "xnext vdd 0 ap an next_p next_n vb_p vb_n en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \

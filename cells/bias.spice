@@ -1,4 +1,4 @@
-.subckt bias vdd vss iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b
+.subckt bias vdd vss iref range_hi pd vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b
 
 * reference
 * The stacked diode lifts iref by one vgs and cascodes the feed of vb_p, because a bare unit at vb_p
@@ -36,6 +36,24 @@ xm18 range_b range_hi vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
 xm19 range_b range_hi vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum
 xm20 en_b range_b vss vss sg13_lv_nmos w=2u l=0.13u  ; drives every range switch
 xm21 en_b range_b vdd vdd sg13_lv_pmos w=4u l=0.13u  ; drives every range switch
+
+* power-down
+* The clamp on iref takes a reference left on into vss, where it shows as supply current, instead of letting the
+* pin run away. Every line then sits at the rail that turns its devices off.
+* The clamp lets go about 25 ns after pd falls, so a reference that returns with pd falling finds the pin held.
+* Released at once, the pin floated, and the gate swing of the reference's own mirror kicked it below vss.
+xr3 pd pd_slow vss rppd w=0.5u l=40u  ; 21 kohm
+xc7 pd_slow vss cap_cmim w=26u l=26u  ; 1 pF
+xm22 pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
+xm23 pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum
+xm24 iref pd_slow vss vss sg13_lv_nmos w=4u l=0.13u  ; 100 uA left on gives about 40 mV
+xm25 reference pd vss vss sg13_lv_nmos w=1u l=0.13u
+xm26 vb_p pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; every pmos mirror off
+xm27 vb_n pd vss vss sg13_lv_nmos w=1u l=0.13u  ; tails, nrl tails
+xm28 vb_cm pd vss vss sg13_lv_nmos w=1u l=0.13u  ; cmfb tails
+xm29 vb_sf pd vss vss sg13_lv_nmos w=1u l=0.13u  ; driver sinks
+xm30 vcm pd vss vss sg13_lv_nmos w=1u l=0.13u
+xm31 vg_sf pd vss vss sg13_lv_nmos w=1u l=0.13u  ; driver followers
 
 * decoupling
 xc1 vb_n vss cap_cmim w=36u l=36u  ; 1.9 pF, the widest gate load

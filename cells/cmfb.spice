@@ -1,4 +1,4 @@
-.subckt cmfb vdd vss outp outn vcm vcmfb vb en_b
+.subckt cmfb vdd vss outp outn vcm vcmfb vb en_b pd_b
 
 * sense, half a
 xra1 outp sense vss rppd w=1u l=27.2u  ; 7.06 kohm, most of the node residual, Q of 4.5 at 165 MHz
@@ -37,4 +37,9 @@ xp2 vcmfb d1 vdd vdd sg13_lv_pmos w=10u l=0.5u ng=4
 * Below this size the common-mode coupling of the two nodes through gm3 and gm4 sets in at slow_cold.
 xcc1 outp vcmfb cap_cmim w=14u l=14u  ; 0.3 pF
 xcc2 outn vcmfb cap_cmim w=14u l=14u
+
+* power-down
+* Loads whose gates merely float after a power-down stay weakly on, and charge the nodes and banks for
+* microseconds at ff and 85 C. The pull-up turns them off at once.
+xpu vcmfb pd_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 .ends cmfb

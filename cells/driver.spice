@@ -1,12 +1,12 @@
 .subckt driver vdd vss inp inn outp outn vg_sf vb_sf
 
 * coupling
-xc1 inp gate_p cap_cmim w=62u l=62u  ; 5.8 pF, 2% loss into the gate, bottom plate on the gate
-xc2 inn gate_n cap_cmim w=62u l=62u  ; 5.8 pF, 2% loss into the gate, bottom plate on the gate
+* Drawn in layout/driver.tcl, whose extraction holds the wiring, so no estimated wire load stays here. The bottom
+* plate alone puts about 36 fF on each gate.
+xc1 inp gate_p cap_cmim w=62u l=62u  ; 5.8 pF, 3% loss into the gate once drawn, bottom plate on the gate
+xc2 inn gate_n cap_cmim w=62u l=62u  ; 5.8 pF, 3% loss into the gate once drawn, bottom plate on the gate
 xr1 gate_p vg_sf vss rppd w=0.5u l=38u  ; 20 kohm, corner near 1.4 MHz
 xr2 gate_n vg_sf vss rppd w=0.5u l=38u  ; 20 kohm, corner near 1.4 MHz
-xw1 gate_p vss cparasitic c=20f
-xw2 gate_n vss cparasitic c=20f
 
 * followers
 * The width is set by the input capacitance, which sits mid-way in gm_in's spread over the corners. The gain at

@@ -1,16 +1,12 @@
-.subckt kouri_track vdd vss in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0
+.subckt kouri_track vdd vss in_p in_n out_p out_n iref range_hi pd code5 code4 code3 code2 code1 code0
 
-* input coupling, biased at the integrators' common mode
-xcin_p in_p gin_p cap_cmim w=30u l=30u  ; 1.35 pF, about 1 dB lost into the gm_in gates and their wiring
-xcin_n in_n gin_n cap_cmim w=30u l=30u
-xrin_p gin_p vcm vss rppd w=0.5u l=20u  ; 10 kohm, high-pass corner near 12 MHz
-xrin_n gin_n vcm vss rppd w=0.5u l=20u
+xcin vss in_p in_n gin_p gin_n vcm coupling
 
-xbias vdd vss iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
+xbias vdd vss iref range_hi pd vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias
 
 * two equal biquads, each with its own bank driven from the same code pins
-xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
-xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
+xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_cm en_b pd_b code5 code4 code3 code2 code1 code0 biquad
+xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_cm en_b pd_b code5 code4 code3 code2 code1 code0 biquad
 
 xdrv vdd vss a2p a2n out_p out_n vg_sf vb_sf driver
 
@@ -25,6 +21,8 @@ xwvbc vb_cm vss cparasitic c=40f
 xwvbs vb_sf vss cparasitic c=20f
 xwvgs vg_sf vss cparasitic c=20f
 xwenb en_b vss cparasitic c=60f
+xwpdb pd_b vss cparasitic c=40f
+xwpd pd vss cparasitic c=20f
 xwc5 code5 vss cparasitic c=30f
 xwc4 code4 vss cparasitic c=30f
 xwc3 code3 vss cparasitic c=30f

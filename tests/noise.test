@@ -28,7 +28,7 @@ set bench [join {
     "rsrcp srcp in_p 25"
     "rsrcn srcn in_n 25"
     ".nodeset v(xdut.vcm)=0.6282"
-    "xdut vdd 0 in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0 kouri_track"
+    "xdut vdd 0 in_p in_n out_p out_n iref range_hi pd code5 code4 code3 code2 code1 code0 kouri_track"
     "rmixer out_p out_n 1k"
     "cmixer out_p out_n 1p"
     ".control"
@@ -148,6 +148,13 @@ test place-stray-filter-device {a device of the filter off the input path fails}
     noise::place [noise::design [list $text] $bench $schematic] xdut.xr9
 } -returnCodes error -match glob -result {*no group for the device xdut.xr9*}
 
+test place-coupling-block {a device of the drawn coupling, flat inside its block, goes to the coupling} -body {
+    set text [string map [list "xcin_p in_p gin_p cap_cmim w=30u l=30u" "xcin vss in_p in_n gin_p gin_n vcm coupling" \
+        "* bias" ".subckt coupling vss inp inn outp outn vcm\nX0 outp vcm vss rppd l=20u w=0.5u\n.ends coupling\n* bias"] \
+        $netlist]
+    noise::place [noise::design [list $text] $bench $schematic] xdut.xcin.x0
+} -result {coupling coupling}
+
 test place-missing {a path that the design does not hold fails} -body {
     noise::place [small_design] xdut.xbq1.x99
 } -returnCodes error -match glob -result {*holds no device xdut.xbq1.x99}
@@ -161,7 +168,7 @@ test design-ports {an instance with the wrong count of nets fails} -body {
 # Every device of the schematic filter from cells/, hierarchical names and all, counted by kind. Two biquads of
 # two Gm cells with two halves each: 16 of each load, pair device and NRL device, 32 triode devices, 8 tails.
 test place-schematic {the schematic filter places every device, with the counts of its cells} -body {
-    set texts [lmap name {gm_cell gm_in cmfb cap_bank bias driver biquad kouri_track} {cell $name}]
+    set texts [lmap name {gm_cell gm_in cmfb cap_bank bias driver coupling biquad kouri_track} {cell $name}]
     set design [noise::design $texts $bench $schematic]
     set counts [dict create]
     dict for {path leaf} [dict get $design leaves] {
@@ -170,6 +177,6 @@ test place-schematic {the schematic filter places every device, with the counts 
         }
     }
     lmap kind {load pair triode tail nrl gm_in cmfb coupling} {dict get $counts $kind}
-} -result {32 16 32 8 24 76 76 4}
+} -result {32 16 32 8 24 76 80 4}
 
 cleanupTests

@@ -58,7 +58,7 @@ test nodeset-lines {bias nodes take their own levels, the range inverters the ra
     set levels [dict create vdd 1.2 vcm 0.6 vb_n 0.38 vb_p 0.67 vb_cm 0.39 vb_sf 0.4 vg_sf 0.76 iref 0.9 \
         reference 0.45 feed 0.42 source 0.22 tail 0.18 follower 0.3]
     fixture::nodeset_lines $levels x. {ap} {x.vcmfb_a} {out_p} 0
-} -result {{.nodeset v(x.vcm)=0.6000} {.nodeset v(x.vb_n)=0.3800} {.nodeset v(x.vb_p)=0.6700} {.nodeset v(x.vb_cm)=0.3900} {.nodeset v(x.vb_sf)=0.4000} {.nodeset v(x.vg_sf)=0.7600} {.nodeset v(iref)=0.9000} {.nodeset v(x.xbias.reference)=0.4500} {.nodeset v(x.xbias.feed)=0.4200} {.nodeset v(x.xbias.source)=0.2200} {.nodeset v(x.xbias.tail)=0.1800} {.nodeset v(x.xbias.follower)=0.3000} {.nodeset v(x.en_b)=0.0000} {.nodeset v(x.xbias.range_b)=1.2000} {.nodeset v(ap)=0.6000} {.nodeset v(x.vcmfb_a)=0.6300} {.nodeset v(out_p)=0.3000}}
+} -result {{.nodeset v(x.vcm)=0.6000} {.nodeset v(x.vb_n)=0.3800} {.nodeset v(x.vb_p)=0.6700} {.nodeset v(x.vb_cm)=0.3900} {.nodeset v(x.vb_sf)=0.4000} {.nodeset v(x.vg_sf)=0.7600} {.nodeset v(iref)=0.9000} {.nodeset v(x.xbias.reference)=0.4500} {.nodeset v(x.xbias.feed)=0.4200} {.nodeset v(x.xbias.source)=0.2200} {.nodeset v(x.xbias.tail)=0.1800} {.nodeset v(x.xbias.follower)=0.3000} {.nodeset v(x.en_b)=0.0000} {.nodeset v(x.xbias.range_b)=1.2000} {.nodeset v(x.xbias.pd_b)=1.2000} {.nodeset v(ap)=0.6000} {.nodeset v(x.vcmfb_a)=0.6300} {.nodeset v(out_p)=0.3000}}
 
 test nodeset-high-range {at the high range en_b is high and range_b low} -body {
     set levels [dict create vdd 1.2 vcm 0.6 vb_n 0.38 vb_p 0.67 vb_cm 0.39 vb_sf 0.4 vg_sf 0.76 iref 0.9 \

@@ -21,13 +21,14 @@ proc fixture::open_circuit_peak {dbm} {
     return [expr {sqrt(8.0 * $source_ohm * 1e-3 * pow(10.0, $dbm / 10.0))}]
 }
 
-# Supply, reference current, range and code pins. The code comes from DC sources, or from tune_ctrl when logic is set.
+# Supply, reference current, range, power-down and code pins. They come from DC sources, or from tune_ctrl when logic
+# is set.
 proc fixture::pins {range code {logic 0}} {
     set lines [list "vdd vdd 0 {vdd}" "iiref vdd iref dc 100u"]
     if {$logic} {
         return $lines
     }
-    lappend lines "vrange range_hi 0 [expr {$range ? "{vdd}" : "0"}]"
+    lappend lines "vrange range_hi 0 [expr {$range ? "{vdd}" : "0"}]" "vpd pd 0 0"
     foreach bit {5 4 3 2 1 0} level [bits $code] {
         lappend lines "vcode$bit code$bit 0 [expr {$level ? "{vdd}" : "0"}]"
     }
@@ -56,7 +57,7 @@ proc fixture::bias_levels {} {
         return $levels
     }
     set lines [list "vdd vdd 0 {vdd}" "iiref vdd iref dc 100u" "vrange range_hi 0 {vdd}" \
-        "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias"]
+        "xbias vdd 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias"]
     set probes {}
     foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf iref} {
         lappend probes $name $name
@@ -80,7 +81,8 @@ proc fixture::bias_levels {} {
 # .nodeset lines from the bias levels. Integrator nodes start at vcm, the driver outputs at the follower replica's
 # level, and each cmfb output 40 mV below vb_p, where it rests within 15 mV at every corner.
 # The reference input and the bias block's inner nodes need their levels too, and the range inverters their logic
-# levels: without them the operating point at slow_cold takes gmin stepping, at five times the cost.
+# levels, the power-down inverter among them: without them the operating point at slow_cold takes gmin stepping,
+# at five times the cost.
 proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}} {range 1}} {
     set lines {}
     foreach name {vcm vb_n vb_p vb_cm vb_sf vg_sf} {
@@ -92,7 +94,8 @@ proc fixture::nodeset_lines {levels prefix integrators feedbacks {outputs {}} {r
     }
     set vdd [dict get $levels vdd]
     lappend lines [format ".nodeset v(%sen_b)=%.4f" $prefix [expr {$range ? $vdd : 0.0}]] \
-        [format ".nodeset v(%sxbias.range_b)=%.4f" $prefix [expr {$range ? 0.0 : $vdd}]]
+        [format ".nodeset v(%sxbias.range_b)=%.4f" $prefix [expr {$range ? 0.0 : $vdd}]] \
+        [format ".nodeset v(%sxbias.pd_b)=%.4f" $prefix $vdd]
     set feedback [expr {[dict get $levels vb_p] - 0.04}]
     foreach {nodes level} [list $integrators [dict get $levels vcm] $feedbacks $feedback \
             $outputs [dict get $levels follower]] {
@@ -129,7 +132,7 @@ proc fixture::ac_source {} {
 # where the supply starts at zero (range "")
 proc fixture::filter {{range 1}} {
     return [concat [expr {$range ne "" ? [filter_nodesets $range] : {}}] [list \
-        "xdut vdd 0 in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0 kouri_track" \
+        "xdut vdd 0 in_p in_n out_p out_n iref range_hi pd code5 code4 code3 code2 code1 code0 kouri_track" \
         "rmixer out_p out_n 1k" \
         "cmixer out_p out_n 1p"]]
 }

@@ -44,7 +44,7 @@ proc model::blocks_deck {} {
     lassign $tones first second
     set amplitude [expr {$drive_peak / 2.0}]
     set lines [list "vdd vdd 0 {vdd}" "iiref vdd iref dc 100u" \
-        "xbias vdd 0 iref vdd vcm vb_n vb_p vb_cm vb_sf vg_sf en_bias bias" \
+        "xbias vdd 0 iref vdd 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_bias pd_b bias" \
         "ecm cm 0 vcm 0 1" "ven en_b 0 {vdd}" \
         "vid diff tone dc 0 sin(0 0 $first 0 0 0)" "vtone tone 0 sin(0 0 $second 0 0 0)" \
         "einp inp cm diff 0 0.5" "einn inn cm diff 0 -0.5" "vod odiff 0 0"]
@@ -302,9 +302,9 @@ proc model::least_squares {rows targets} {
 # operating point. A port holds its 50 ohm across the node in every analysis, so this deck runs nothing else.
 proc model::biquad_deck {range nodesets} {
     set lines [fixture::pins $range 0]
-    lappend lines "xbias vdd 0 iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias" \
+    lappend lines "xbias vdd 0 iref range_hi 0 vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias" \
         "rbias_p inp vcm 20k" "rbias_n inn vcm 20k" \
-        "xbq vdd 0 inp inn ap an vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad" \
+        "xbq vdd 0 inp inn ap an vcm vb_n vb_cm en_b pd_b code5 code4 code3 code2 code1 code0 biquad" \
         "xnext vdd 0 ap an next_p next_n vb_p vb_n en_b gm_in" "enext_p next_p 0 vcm 0 1" "enext_n next_n 0 vcm 0 1" \
         "vport_in inp inn dc 0 ac 1 portnum 1 z0 50" \
         "vport_a ap an dc 0 ac 1 portnum 2 z0 50" \

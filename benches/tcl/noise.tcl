@@ -342,7 +342,7 @@ proc noise::place {design path} {
         }
         block {
             switch -- [dict get $leaf block_model] {
-                bias - driver {
+                bias - driver - coupling {
                     set found [list [dict get $leaf block_model] [dict get $leaf block_model]]
                 }
                 biquad {

@@ -1,7 +1,7 @@
 * a small filter for the noise split: the biquad flat as Magic extracts it, the other blocks as schematics
 
 * biquad, extracted
-.subckt biquad vdd vss inp inn outp outn vcm vb_n vb_cm en_b b5 b4 b3 b2 b1 b0
+.subckt biquad vdd vss inp inn outp outn vcm vb_n vb_cm en_b pd_b b5 b4 b3 b2 b1 b0
 X0 outp vcmfb_a xgm4_xa_supply vdd sg13_lv_pmos w=12u l=0.5u
 X1 xgm3_xb_supply vcmfb_b bn vdd sg13_lv_pmos w=12u l=0.5u
 X2 xgm4_xa_supply vcmfb_a outn vdd sg13_lv_pmos w=12u l=0.5u
@@ -25,7 +25,7 @@ Rfloat0 net_50_0_18_5 0 1e15
 .ends biquad
 
 * bias
-.subckt bias vdd vss iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b
+.subckt bias vdd vss iref range_hi pd vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b
 xm1 reference reference vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 .ends bias
 
@@ -34,12 +34,12 @@ xm1 reference reference vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 xm3 outp vb_sf vss vss sg13_lv_nmos w=160u l=0.5u ng=32
 .ends driver
 
-.subckt kouri_track vdd vss in_p in_n out_p out_n iref range_hi code5 code4 code3 code2 code1 code0
+.subckt kouri_track vdd vss in_p in_n out_p out_n iref range_hi pd code5 code4 code3 code2 code1 code0
 xcin_p in_p gin_p cap_cmim w=30u l=30u
 xrin_p gin_p vcm vss rppd w=0.5u l=20u
-xbias vdd vss iref range_hi vcm vb_n vb_p vb_cm vb_sf vg_sf en_b bias
-xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
-xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_cm en_b code5 code4 code3 code2 code1 code0 biquad
+xbias vdd vss iref range_hi pd vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b bias
+xbq1 vdd vss gin_p gin_n a1p a1n vcm vb_n vb_cm en_b pd_b code5 code4 code3 code2 code1 code0 biquad
+xbq2 vdd vss a1p a1n a2p a2n vcm vb_n vb_cm en_b pd_b code5 code4 code3 code2 code1 code0 biquad
 xdrv vdd vss a2p a2n out_p out_n vg_sf vb_sf driver
 xwa1p a1p vss cparasitic c=20f
 .ends kouri_track
