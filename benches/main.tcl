@@ -1,7 +1,10 @@
 source [file join [file dirname [info script]] tcl filter.tcl]
 
-# tone level in dBm, -25 unless given; a louder run also prints the plate levels of an off bank unit
-set level [expr {$argc ? [lindex $argv 0] : -25.0}]
+# tone level in dBm, -25 unless given; a louder run also prints the plate levels of an off bank unit. With the
+# word wake, tune_ctrl powers the filter down with the load and wakes it 200 ns later.
+set wake [expr {"wake" in $argv}]
+set numbers [lsearch -all -inline -not $argv wake]
+set level [expr {[llength $numbers] ? [lindex $numbers 0] : -25.0}]
 set plates [expr {$level > -25.0}]
 
 # code nearest 100 MHz in the high range, the range that reset selects
@@ -36,7 +39,15 @@ set data [list "vrange_d range_d 0 [expr {$range ? $vdd : 0}]"]
 foreach bit {5 4 3 2 1 0} level [fixture::bits $code] {
     lappend data "vcode_d$bit code_d$bit 0 [expr {$level ? $vdd : 0}]"
 }
-lappend data "vpd_load pd_load 0 0" "vpd_d pd_d 0 0"
+if {$wake} {
+    # pd rises with the load at 25 ns and falls at the edge at 225 ns, which two more clock periods give
+    set clock [list "vclk clk clk_wake pulse(0 $vdd 5n $edges $edges 4.9n 10n 4)" \
+        "vclk_wake clk_wake 0 pulse(0 $vdd 215n $edges $edges 4.9n 10n 2)"]
+    lappend data "vpd_load pd_load 0 pwl(0 0 16n 0 16.1n $vdd 26n $vdd 26.1n 0 216n 0 216.1n $vdd 226n $vdd 226.1n 0)" \
+        "vpd_d pd_d 0 pwl(0 $vdd 100n $vdd 100.1n 0)"
+} else {
+    lappend data "vpd_load pd_load 0 0" "vpd_d pd_d 0 0"
+}
 set bridge [list \
     "ain \[clk rst_n load range_d code_d5 code_d4 code_d3 code_d2 code_d1 code_d0 pd_load pd_d\] \[dclk drst dload drange d5 d4 d3 d2 d1 d0 dpd_load dpd\] to_logic" \
     ".model to_logic adc_bridge in_low=[expr {0.3 * $vdd}] in_high=[expr {0.7 * $vdd}] rise_delay=10p fall_delay=10p" \
@@ -64,7 +75,9 @@ set tones [string map {"vsrcp srcp 0" "vsrcp srcp srcp_x" "vsrcn srcn 0" "vsrcn 
 # its two halves still differ. The window holds whole periods of the centre tone, so of its third harmonic too,
 # and 20 steps a period of the third harmonic keep its level within a few percent. ngspice's default reltol
 # gives rej3 within 0.5 dB of reltol=1e-4 at less than half the time.
-set settle 250e-9
+# After a wake-up at 225 ns the bias lines, the cmfb and the plates take about 0.4 us at typical, so that window
+# starts at 850 ns.
+set settle [expr {$wake ? 850e-9 : 250e-9}]
 set periods [expr {2 * max(2, round(20e-9 * $centre))}]
 set stop [expr {$settle + $periods / $centre}]
 set step [expr {1.0 / ($third * 20.0)}]
@@ -74,6 +87,9 @@ set before 15e-9
 set after [expr {$stop - 1e-9}]
 foreach pin {range_hi code5 code4 code3 code2 code1 code0 pd} {
     lappend control "meas tran ${pin}_before find v($pin) at=$before" "meas tran ${pin}_after find v($pin) at=$after"
+}
+if {$wake} {
+    lappend control "meas tran pd_down find v(pd) at=150n"
 }
 set plate_nodes {}
 if {$plates} {
@@ -94,7 +110,11 @@ if {$plates} {
 lappend control .endc
 set log [sim::run tones [fixture::deck [fixture::pins $range $code 1] $clock $reset $load $data $bridge $tones [fixture::filter] [fixture::solver] [list ".options reltol=1e-3"] $control] kouri_track]
 
-# the pins hold the reset state before the load and the loaded code after it, with pd low throughout
+# the pins hold the reset state before the load and the loaded code after it, with pd low at both ends and high
+# between them in a wake run
+if {$wake && abs([sim::value $log pd_down] - $vdd) > 0.1 * $vdd} {
+    error "main: pd is [sim::value $log pd_down] V at 150 ns, so the filter was never powered down"
+}
 foreach {when levels} [list before [concat 1 [fixture::bits 32] 0] after [concat $range [fixture::bits $code] 0]] {
     foreach pin {range_hi code5 code4 code3 code2 code1 code0 pd} level $levels {
         set volts [sim::value $log ${pin}_$when]

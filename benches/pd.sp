@@ -46,7 +46,8 @@ tran 2n 28.5u 0 5n
 
 * supply and reference current while off, the last half microsecond of each power-down
 * After a power-down the loads, nearly off, charge the integrator nodes and banks towards vdd, which takes
-* microseconds at ff and 85 C, so the stretches from the operating point last 5 us.
+* microseconds at ff and 85 C, and the off plates of a code changed while off take longer still, so the
+* second power-down lasts 15 us.
 meas tran idd_off1 avg i(vdd) from=0.5u to=0.98u
 meas tran idd_off2 avg i(vdd) from=18u to=18.48u
 meas tran idd_off3 avg i(vdd) from=25.5u to=25.98u
@@ -80,19 +81,41 @@ if -1e3 * idd_on3 > on_idd_ma
   let on_idd_ma = -1e3 * idd_on3
 end
 
-* iref pin against the rails over the whole record, in mV outside 0 to vdd
-let iref_low_v = vecmin(v(iref))
-let iref_high_v = vecmax(v(iref))
+* iref pin against the rails while pd is high, in mV outside 0 to vdd
+* Once pd has fallen the clamp lets go, and the reference's own gate swing may pull the pin a millivolt below vss
+* before its current arrives, so that stretch is printed apart.
+meas tran iref_low1 min v(iref) from=0 to=1u
+meas tran iref_low2 min v(iref) from=3.5u to=18.5u
+meas tran iref_low3 min v(iref) from=21u to=26u
+meas tran iref_high1 max v(iref) from=0 to=1u
+meas tran iref_high2 max v(iref) from=3.5u to=18.5u
+meas tran iref_high3 max v(iref) from=21u to=26u
+let iref_low_v = iref_low1
+let iref_high_v = iref_high1
+if iref_low2 < iref_low_v
+  let iref_low_v = iref_low2
+end
+if iref_low3 < iref_low_v
+  let iref_low_v = iref_low3
+end
+if iref_high2 > iref_high_v
+  let iref_high_v = iref_high2
+end
+if iref_high3 > iref_high_v
+  let iref_high_v = iref_high3
+end
+let supply = vecmax(v(vdd))
 let iref_out_mv = 0
 if -1e3 * iref_low_v > iref_out_mv
   let iref_out_mv = -1e3 * iref_low_v
 end
-let supply = vecmax(v(vdd))
 if 1e3 * (iref_high_v - supply) > iref_out_mv
   let iref_out_mv = 1e3 * (iref_high_v - supply)
 end
+let iref_awake_low_mv = 1e3 * vecmin(v(iref))
 
 * integrator nodes about vcm, and vcm about its level at the end of each wake-up
+let vcm = v(xdut.vcm)
 let a1_cm = (v(xdut.a1p) + v(xdut.a1n)) / 2 - v(xdut.vcm)
 let a1_dm = v(xdut.a1p) - v(xdut.a1n)
 let b1_cm = (v(xdut.xbq1.bp) + v(xdut.xbq1.bn)) / 2 - v(xdut.vcm)
@@ -120,9 +143,9 @@ while wake < 3
     let from = 26u
     let to = 28.49u
   end
-  meas tran vcm_final find v(xdut.vcm) at=$&to
+  meas tran vcm_final find vcm at=$&to
   let inside = (time ge from) and (time le to)
-  let vcm_off = v(xdut.vcm) - vcm_final
+  let vcm_off = vcm - vcm_final
   let last = from
   foreach vector vcm_off a1_cm a1_dm b1_cm b1_dm a2_cm a2_dm b2_cm b2_dm
     let out = vecmax(time * inside * (abs($vector) gt 0.02))
@@ -136,6 +159,6 @@ while wake < 3
   let wake = wake + 1
 end
 
-print pd_idd_ua pd_iref_ua on_idd_ma iref_low_v iref_high_v iref_out_mv wake_us
+print pd_idd_ua pd_iref_ua on_idd_ma iref_low_v iref_high_v iref_out_mv iref_awake_low_mv wake_us
 .endc
 .end
