@@ -197,3 +197,47 @@ Intercept at slow_cold
     Only less gain meets the 0 dBm stretch row there, and it trades the noise figure one dB for one dB. It also
     makes the two biquads differ, so each would need its own drawn biquad, tune and cmfb runs. None is built, and
     the row stays listed.
+
+Loads left weakly on in power-down
+    With the cmfb tails off, each cmfb output only drifted towards vdd, so the PMOS loads stayed weakly on and kept
+    charging the integrator nodes and banks long after pd rose. At ff, 1.32 V, 85 C the supply current read
+    18.8 uA 4.5 us after a power-down and 10.2 uA at code 63 (pd bench, extracted biquads), against 5.5 uA at the
+    power-down operating point. Each cmfb now has a small PMOS that pulls its output to vdd while pd_b is low, which
+    turns every load off at once: 5.5 and 4.2 uA at the same points (schematic).
+
+Reference pin kicked below vss after pd
+    Released at the same edge as pd, the iref clamp left the pin floating, and the gate swing of the reference's own
+    PMOS mirror pulled it to -67 mV (typical) before the current arrived. A dummy switch on the inverse edge only
+    moved the dip. The clamp's gate now follows pd through 21 kohm and 1 pF, so the pin is still held when a
+    reference that returns with pd falling turns on. The residual dip, about 1 mV through the clamp's channel, lies
+    after pd has fallen, so the power-down check on v(iref) is held while pd is high.
+
+Off plates after a code change in power-down
+    The off units' plates are lifted by diodes that carry only leakage, so after a code change they take
+    microseconds to settle, in power-down as in operation. 5 us after a change to code 0 in power-down the supply
+    current at ff, 1.32 V, 85 C was 10.4 uA with the loads already off. The pd bench holds that power-down for 15 us
+    and reads 5.5 uA at its end (schematic), so its figure is the settled current.
+
+Estimated loads in the driver
+    The driver's schematic carried 20 fF of cparasitic on each follower gate, which LVS refuses once the block is
+    drawn, so they were removed. The drawn driver's input capacitance is 173 fF at typical against about 110 fF on
+    the schematic, because the bottom plate of each 5.8 pF coupling MIM puts about 36 fF on its gate. Its gain at
+    400 MHz stays at 0.703 or more (kouri-track-driver, extracted).
+
+Driver layout rules
+    At L = 0.5 um the generator's full-length metal2 columns of the sinks came within 0.15 um of their gate bars
+    (M2.b), the metal1 rail merged with the sink ring and widened it (M1.e), and ringed devices with gate contacts
+    on one side put the ring's pSD within 0.3 um of the gates (pSD.j). The sink columns carry metal2 on their
+    middle part only, the rail joins the ring by stubs, and the followers have no ring of their own.
+
+Bias layout
+    PMOS dummies with their gates on the vb_p bar were not dropped by LVS and merged into an eleventh device, so the
+    dummy gates are tied to vdd and the bar is broken at the inner dummy. Abutted MIM plates left 1.2 um between top
+    plates against the 1.64 um of TM1.b, so the plates are 0.5 um apart with metal5 between them where both bottom
+    plates are vss. Magic refused to place a cell on an exact copy of itself still at the origin, which dropped three
+    capacitors, so each cell is created away from the block and then moved.
+
+Tail reference at slow_cold
+    One 5 um by 0.5 um unit on vb_n with its drain at the tails' 0.3 V carries 0.224 of iref at slow_cold, 10% under
+    a quarter, because the vb_n diode sits at 0.45 V there (biasref bench, schematic and extracted alike). The bias
+    block's row holds the ratio to a quarter within 15%.

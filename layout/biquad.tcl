@@ -146,16 +146,16 @@ proc layout::biquad {} {
 
     # bias lines on metal4 below the row
     set bias_y -2.5
-    foreach name {vb_n vb_cm vcm en_b} {
+    foreach name {vb_n vb_cm vcm en_b pd_b} {
         set bias($name) $bias_y
         set bias_y [expr {$bias_y - 1.5}]
     }
     set bias_pins {
-        xcm_a {vb vb_cm vcm vcm en_b en_b}
+        xcm_a {vb vb_cm vcm vcm en_b en_b pd_b pd_b}
         xgm1 {vb_n vb_n en_b en_b}
         xgm4 {vb_n vb_n en_b en_b}
         xgm3 {vb_n vb_n en_b en_b}
-        xcm_b {vb vb_cm vcm vcm en_b en_b}
+        xcm_b {vb vb_cm vcm vcm en_b en_b pd_b pd_b}
     }
     set reach 0.0
     foreach {instance pairs} $bias_pins {
@@ -166,7 +166,7 @@ proc layout::biquad {} {
             set reach [expr {max($reach, $px)}]
         }
     }
-    foreach name {vb_n vb_cm vcm en_b} {
+    foreach name {vb_n vb_cm vcm en_b pd_b} {
         paint_box metal4 0 [expr {$bias($name) - 0.25}] [expr {$reach + 0.2}] [expr {$bias($name) + 0.25}]
         label_port $name metal4 0 [expr {$bias($name) - 0.25}] 1.0 [expr {$bias($name) + 0.25}]
     }

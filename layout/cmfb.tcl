@@ -217,6 +217,30 @@ proc layout::cmfb {} {
     paint_box metal2 [expr {$xcore - 1.08}] [expr {$yvcmfb - 0.2}] [expr {$xcore + 1.08}] [expr {$yvcmfb + 0.2}]
     cmfb_via via2 $xcore $yvcmfb {} {0.4 0.4}
 
+    # power-down pull-up below the mirror, wells abutting, drain on the vcmfb riser
+    # Both gate contacts are drawn, because with one the generator leaves the far end of the gate short of
+    # pSD (pSD.i).
+    set pullupwidth 1.0
+    set xpullup [expr {$xcore - 0.255}]
+    set ypullup [expr {$ymirror - $outer - 0.38 - $pullupwidth / 2.0 - 1.05}]
+    set ymirrorring [expr {$ymirror - $outer}]
+    lassign [cmfb_offsets $pullupwidth] strip gate inner outer
+    cmfb_device xpu $xpullup $ypullup sg13g2::sg13_lv_pmos w $pullupwidth l 0.13 nf 1 guard 1 {*}$novias
+    cmfb_to_metal3 $xcore $ypullup
+
+    # source to its ring, and that ring to the mirror's ring on vdd
+    paint_box metal1 [expr {$xpullup - 0.845}] [expr {$ypullup - $strip + 0.1}] \
+        [expr {$xpullup - 0.255}] [expr {$ypullup + $strip - 0.1}]
+    paint_box metal1 [expr {$xpullup - 0.845}] [expr {$ypullup + $inner}] [expr {$xpullup - 0.445}] [expr {$ymirrorring + 0.16}]
+
+    # gate out to the pd_b pin at the left edge, the unused top contact padded to the metal1 area
+    set ypowerdown [expr {$ypullup - $gate}]
+    cmfb_via via1 $xpullup $ypowerdown {0.45 0.21} {0.4 0.4}
+    paint_box metal1 [expr {$xpullup - 0.225}] [expr {$ypullup + $gate - 0.105}] \
+        [expr {$xpullup + 0.225}] [expr {$ypullup + $gate + 0.105}]
+    paint_box metal2 0.6 [expr {$ypowerdown - 0.2}] $xpullup [expr {$ypowerdown + 0.2}]
+    cmfb_via via2 0.8 $ypowerdown {} {0.4 0.4}
+
     # d1 and vcmfb up to the mirror
     paint_box metal3 [expr {$xcore - 1.96}] 9.8 [expr {$xcore - 1.56}] [expr {$yd1 + 0.2}]
     paint_box metal3 [expr {$xcore + 1.56}] 9.8 [expr {$xcore + 1.96}] [expr {$yd1 + 0.2}]
@@ -358,6 +382,7 @@ proc layout::cmfb {} {
     cmfb_pin pins vcmfb metal3 [expr {$xsense - 0.2}] 47.4 [expr {$xsense + 0.2}] $height
     cmfb_pin pins vb metal3 [expr {$xcore - 4.8}] 0 [expr {$xcore - 4.4}] [expr {$ytailgate + 0.2}]
     cmfb_pin pins en_b metal3 [expr {$xsn2 + 1.28}] 0 [expr {$xsn2 + 1.68}] 7.8
+    cmfb_pin pins pd_b metal3 0.6 0 1.0 [expr {$ypowerdown + 0.2}]
     cmfb_via via2 [expr {$xsn2 + 1.48}] 7.6 {} {}
 
     # magic writes rppd without the extension block, so the cell carries it as a mask hint
