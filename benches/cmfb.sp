@@ -37,10 +37,12 @@ xwap ap 0 cparasitic c=35f
 xwan an 0 cparasitic c=35f
 xwbp bp 0 cparasitic c=30f
 xwbn bn 0 cparasitic c=30f
-xwfa vcmfb_ga 0 cparasitic c=8f
-xwfb vcmfb_gb 0 cparasitic c=8f
-xwca vcmfb_da 0 cparasitic c=20f
-xwcb vcmfb_db 0 cparasitic c=20f
+* The vcmfb loads are the extracted biquad's totals, 158 fF at node a and 112 fF at node b, most of them on the
+* line to the load gates.
+xwfa vcmfb_ga 0 cparasitic c=130f
+xwfb vcmfb_gb 0 cparasitic c=84f
+xwca vcmfb_da 0 cparasitic c=28f
+xwcb vcmfb_db 0 cparasitic c=28f
 xwsa xcma.sense 0 cparasitic c=10f
 xwsb xcmb.sense 0 cparasitic c=10f
 xwt1a xgm1.xa.tail 0 cparasitic c=2f

@@ -34,6 +34,7 @@ rsrcp srcp in_p 25
 rsrcn srcn in_n 25
 
 xdut vdd 0 in_p in_n out_p out_n iref range_hi pd code5 code4 code3 code2 code1 code0 kouri_track
+.include $ROOT/benches/top_wires.spice
 rmixer out_p out_n 1k
 cmixer out_p out_n 1p
 

@@ -133,6 +133,7 @@ proc fixture::ac_source {} {
 proc fixture::filter {{range 1}} {
     return [concat [expr {$range ne "" ? [filter_nodesets $range] : {}}] [list \
         "xdut vdd 0 in_p in_n out_p out_n iref range_hi pd code5 code4 code3 code2 code1 code0 kouri_track" \
+        ".include \"[file join $sim::root benches top_wires.spice]\"" \
         "rmixer out_p out_n 1k" \
         "cmixer out_p out_n 1p"]]
 }
