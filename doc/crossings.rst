@@ -86,5 +86,10 @@ only 0.04 of margin. The case stands in ``signoff/pending`` as ``crossing_q_spre
 Since every load finger of the Gm cells hangs on its cmfb, ``make crossings-stable`` at fast_cold_highpass gives Q
 from 5.29 to 5.70 (sample 31) over the same 40 samples, decay 0.0184 or less, so the highest sample keeps 0.15 of
 margin. At fast_hot_low the same run gives 3.40 to 3.63 and decay 0.00051 or less. The other crossings above were
-not run again after that change. The start-up deck's fast
-ramps from zero at codes 0 and 63 were not run at the crossings either.
+not run again after that change.
+
+The start-up deck, with its 1 us ramp at code 32 and its 20 ns ramps from every node at zero at codes 0 and 63,
+was run at the three crossings on commit ab314dd (``signoff sim benches/crossings.toml startup``, extracted biquads,
+bias, driver and coupling, the power-down pin held low). Every ramp settles within 20 mV: the worst is 0.28 us at
+slow_hot_lowpass, 0.23 us at fast_cold_highpass and 0.22 us at fast_hot_low, with no oscillation in the 4 us
+records.

@@ -31,8 +31,9 @@ Block diagram
                                           +--[Gm4, inputs crossed]<--+     +--[Gm4]<--+
                                   every integrator node (A, B) has its own cmfb and cap_bank
 
-   bias:       iref --> mirrors (tails, loads, cmfb, driver), replica that sets vcm; range_hi --> en_b
+   bias:       iref --> mirrors (tails, loads, cmfb, driver), replica that sets vcm; range_hi --> en_b; pd --> pd_b
    tune_ctrl:  clk, rst_n, load, range_d, code_d[5:0] --> range_hi, code[5:0] --> code5 to code0
+               pd_load, pd_d --> pd
 
 Ports
 -----
@@ -69,6 +70,11 @@ Ports
      - code5 to code0
      - input
      - capacitor code, code5 the most significant bit. A higher code gives a lower centre frequency.
+   * - kouri_track
+     - pd
+     - input
+     - power-down, high turns the filter off. The range and the code are kept. The reference on iref must be off
+       while pd is high, and may return as pd falls.
    * - tune_ctrl
      - clk
      - input
@@ -90,6 +96,14 @@ Ports
      - input
      - code to load
    * - tune_ctrl
+     - pd_load
+     - input
+     - when high, the next rising edge of clk takes pd_d
+   * - tune_ctrl
+     - pd_d
+     - input
+     - power-down state to load (1 for off)
+   * - tune_ctrl
      - range_hi
      - output
      - to range_hi of kouri_track
@@ -97,6 +111,10 @@ Ports
      - code[5:0]
      - output
      - to code5 to code0 of kouri_track (code[5] to code5)
+   * - tune_ctrl
+     - pd
+     - output
+     - to pd of kouri_track
 
 Operating conditions
 --------------------
@@ -484,7 +502,9 @@ Tuning register
 ---------------
 
 ``tune_ctrl`` holds the range and the code in one register. While load is high, the rising edge of clk takes
-range_d and code_d, and all seven outputs change on that edge. rst_n low resets the register at once, with no clock.
+range_d and code_d, and all seven outputs change on that edge. pd has a strobe of its own, so a power-down or a
+wake-up never rewrites the range or the code, and a load never rewrites pd. Both strobes can be high on one edge.
+rst_n low resets the register at once, with no clock, and leaves the filter on.
 
 .. list-table::
    :header-rows: 1
@@ -501,11 +521,16 @@ range_d and code_d, and all seven outputs change on that edge. rst_n low resets 
      - 6
      - 32
      - capacitor code, code[5] the most significant bit
+   * - pd
+     - 1
+     - 0 (filter on)
+     - power-down pin of kouri_track, written only by pd_load
 
-The register is placed and routed with the kit's stock OpenROAD flow (``make flow``) with a 20 ns clock, each output
-loaded with four inverter inputs (12.2 fF), and timed at the slow and the fast corner with a 5% derate. Its
+The register is placed and routed with the kit's stock OpenROAD flow (``make flow``) with a 20 ns clock, each range and
+code output loaded with four inverter inputs (12.2 fF) and pd with the gates of the bias block's power-down clamps
+(18.4 fF), and timed at the slow and the fast corner with a 5% derate. Its
 self-checking testbench loads every code in both ranges, checks holds, resets between edges and resets together with
-a load, and the reset test checks that no output is unknown after reset with the inputs unknown. The figures come
+a load, tunes, powers down and wakes with other data on the unused inputs, and the reset test checks that no output is unknown after reset with the inputs unknown. The figures come
 from the sign-off run of commit b32d47c.
 
 .. list-table::

@@ -239,8 +239,11 @@ stages that follow the specification. Cases 27 to 31 were found while the cases 
      - In power-down the bench's ideal reference would add 100 uA to a 10 uA row, or drive an opened pin without
        bound, and the leakage peak lies at none of the four corners.
      - power-down row
-     - Belongs to the power-down mode, which is not built yet.
-     - none yet
+     - bias clamps iref to vss while pd is high, and the pin table asks for the reference off then. The pd bench
+       feeds the reference through a PMOS mirror from vdd with real edges, counts every microamp from vdd, and
+       runs at every corner and at ff, 1.32 V, 85 C.
+     - ``pd`` rows pd_supply, pd_supply_leakage and pd_iref; biasref prints the clamp's level with a reference
+       left on
    * - 25
      - Figures of the first draft of the plan were wrong (a split by kind adding to 107%, the ratio of the two
        biquads' noise, the reference design's current, the parts of the model's gap).
@@ -269,9 +272,10 @@ stages that follow the specification. Cases 27 to 31 were found while the cases 
      - tune_step at every corner
    * - 29
      - gm_in loses half B's channel charge in the low range and the driver does not, so its input capacitance
-       stands 28 to 44% above gm_in's there while the high range is within 10%.
-     - centres of the two biquads differ slightly in the low range
-     - Listed as driver_budget. A range-switched trim on the driver would close it.
+       stands 28 to 44% above gm_in's there while the high range is within 10%. Drawn, the driver presents 173 fF
+       at typical, 28 to 43% above gm_in's in the high range too, most of it the coupling MIM's bottom plate.
+     - centres of the two biquads differ slightly
+     - Listed as driver_budget. A smaller coupling cap, or a range-switched trim on the driver, would close it.
      - ``drv`` prints cin_match_lo_pct; ``signoff/pending``
    * - 30
      - ngspice lists each device's own noise in the noise plot only when the noise line has a summary count.
@@ -284,3 +288,20 @@ stages that follow the specification. Cases 27 to 31 were found while the cases 
      - crossing Q spread not closed by a trim
      - Resistors left as drawn; listed as crossing_q_spread with the latest run.
      - ``make crossings-stable``; ``signoff/pending``
+   * - 36
+     - pd registered with the code on load would write code_d over the range and code at every power-down.
+     - tuning wrong after a power cycle
+     - tune_ctrl writes pd from a strobe of its own.
+     - ``logic`` (tune, power down, wake with other data on the inputs); ``main_wake``
+   * - 37
+     - After a power-down the cmfb outputs only drifted towards vdd, so the loads stayed weakly on and charged the
+       nodes and banks for microseconds: 18.8 uA at ff, 1.32 V, 85 C 4.5 us into a power-down.
+     - pd_supply_leakage
+     - Each cmfb pulls its output to vdd while pd_b is low.
+     - ``pd`` at the leakage corner
+   * - 38
+     - Released with pd, the iref clamp left the pin floating, and the reference mirror's gate swing pulled it to
+       -67 mV before its current arrived.
+     - the pd bench's check on v(iref)
+     - The clamp lets go about 25 ns after pd falls.
+     - ``pd`` prints iref_awake_low_mv beside pd_iref

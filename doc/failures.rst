@@ -210,7 +210,10 @@ Reference pin kicked below vss after pd
     PMOS mirror pulled it to -67 mV (typical) before the current arrived. A dummy switch on the inverse edge only
     moved the dip. The clamp's gate now follows pd through 21 kohm and 1 pF, so the pin is still held when a
     reference that returns with pd falling turns on. The residual dip, about 1 mV through the clamp's channel, lies
-    after pd has fallen, so the power-down check on v(iref) is held while pd is high.
+    after pd has fallen, so the power-down check on v(iref) is held while pd is high. There the clamped pin still
+    takes up to 0.2 mV below vss from the edges around it (typical, extracted), so the check allows 10 mV, far
+    below the volts of a pin driven without bound. Putting the reference node's clamp on the slow gate as well
+    made that dip 0.8 mV (schematic), so it was taken back.
 
 Off plates after a code change in power-down
     The off units' plates are lifted by diodes that carry only leakage, so after a code change they take
