@@ -93,3 +93,8 @@ was run at the three crossings on commit ab314dd (``signoff sim benches/crossing
 bias, driver and coupling, the power-down pin held low). Every ramp settles within 20 mV: the worst is 0.28 us at
 slow_hot_lowpass, 0.23 us at fast_cold_highpass and 0.22 us at fast_hot_low, with no oscillation in the 4 us
 records.
+
+The power-down bench was run at the same three crossings on commit ab314dd (``signoff sim benches/crossings.toml
+pd``, extracted blocks), at each crossing's own temperature and again at 85 C. The settled supply current in
+power-down is 4.95 uA or less (fast_hot_low), and 5.77 uA at fast_cold_highpass taken to 85 C, against 10 uA. The
+filter wakes within 0.33 us (slow_hot_lowpass), and v(iref) stays within 0.13 mV of the rails while pd is high.

@@ -16,8 +16,9 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
                                         +--[Gm4, inputs crossed]<--+       +--[Gm4]<--+
                                every integrator node (A, B) has its own cmfb and cap_bank
 
- bias:      iref --> mirrors (tails, loads, cmfb, driver), replica that sets vcm; range_hi --> en_b
+ bias:      iref --> mirrors (tails, loads, cmfb, driver), replica that sets vcm; range_hi --> en_b; pd --> pd_b
  tune_ctrl: clk, rst_n, load, range_d, code_d[5:0] --> range_hi, code[5:0] --> bit drivers in each cap_bank
+            pd_load, pd_d --> pd
 ```
 
 ## Results
@@ -153,10 +154,12 @@ common centroid between dummies.
 | iref | input | 100 uA bias reference current, pushed into the pin |
 | range_hi | input | high selects the high range (both halves of every Gm cell on) |
 | code5 to code0 | input | capacitor code, code5 the most significant bit; a higher code gives a lower centre |
+| pd | input | power-down, high turns the filter off and keeps the range and code; the reference on iref must be off while pd is high |
 
 Centre frequencies are untrimmed, with a fixed code per corner. A calibration against a replica biquad is later
 work. `rtl/tune_ctrl.sv` registers range and code on a clock edge with load high, so that every output moves on the
-same edge, and resets to the high range and code 32.
+same edge, and pd on an edge with pd_load high, so that a power-down never rewrites the range or the code. It
+resets to the high range, code 32 and the filter on.
 
 ## Building and testing
 
@@ -168,7 +171,7 @@ the plots and are needed for nothing else in CI.
 | Command | What it does |
 |---|---|
 | `make` | builds tune_ctrl, the layout and the model and runs every bench once at the typical corner, leaving the table in `build/signoff/kouri-track.sim.*/spec/table.md` |
-| `make layout` | draws the biquad in Magic into `build/layout/biquad.gds` |
+| `make layout` | draws the biquad, the bias block, the driver and the input coupling in Magic into `build/layout/` |
 | `make model` | compiles the Verilog-A model with OpenVAF into `build/model/kouri_track.osdi` |
 | `make flow` | places and routes tune_ctrl with the kit's stock OpenROAD flow into `build/flow` |
 | `make twotone` | the two-tone bench of sign-off (transistors and model at the same levels) at every corner |
@@ -178,15 +181,18 @@ the plots and are needed for nothing else in CI.
 | `make plates` | the off plate levels of the bank under a -10 dBm tone pair at slow_cold, outside CI |
 | `make gainplan` | the gain plan's candidates against today's schematic (`doc/gain_plan.rst`), outside CI |
 | `make plots` | the datasheet's plots from the last sign-off run and the layout picture |
-| `make test` | the unit tests of the project's measurement code (`tests/*.test`), then `signoff run` on both configurations in `signoff/`, side by side |
+| `make test` | the unit tests of the project's measurement code (`tests/*.test`), then `signoff run` on every configuration in `signoff/`, side by side |
 | `bash .ci/run` | installs what CI needs, runs `make test`, prints the open items, the elapsed time and a closing count |
 
 `signoff` is the sign-off of this IP. Only a run whose last line is SIGNOFF PASS is signed off. While a row of the
 specification stands in `signoff/pending` the run ends with SIGNOFF OPEN. The project's own listed cases in that file
-(unmet stretch rows, the crossing Q spread, the driver's budgets) hold no row open. `signoff/kouri-track.toml` holds every row of the specification
-on the models of the blocks, with the drawn biquad extracted. `signoff/kouri-track-biquad.toml` is the drawn
-biquad's own: DRC, LVS, extraction and the high reach on the extracted biquad. In both, the tune bench lists only
-the biquad, because its rows are the biquad's. Its bias block, the next stage's gm_in and the leaf cells of its open
+(unmet stretch rows, the crossing Q spread, the driver's budgets, the top level not drawn yet) hold no row open.
+`signoff/kouri-track.toml` holds every row of the specification and the power-down rows on the models of the
+blocks, with every drawn block extracted. Each drawn block has a configuration of its own with DRC, LVS, extraction
+and one row on that block alone: `kouri-track-biquad.toml` (the high reach), `kouri-track-bias.toml` (the tail
+reference over iref), `kouri-track-driver.toml` (the gain at 400 MHz) and `kouri-track-coupling.toml` (the loss at
+50 MHz into the first gm_in). In `kouri-track.toml` and `kouri-track-biquad.toml` the tune bench lists only the
+biquad, because its rows are the biquad's. Its bias block, the next stage's gm_in and the leaf cells of its open
 biquad come into its decks from their schematics in `cells/`.
 
 Each whole-filter bench keeps one ngspice open for its code search and its measurements, because expanding the
@@ -199,12 +205,12 @@ the fast corner.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: gm_cell, gm_in, cmfb, cap_bank, biquad, bias, driver, kouri_track |
+| `cells/` | one SPICE subcircuit a block: gm_cell, gm_in, cmfb, cap_bank, biquad, bias, driver, coupling, kouri_track |
 | `rtl/` | tune_ctrl in SystemVerilog |
 | `model/` | the Verilog-A model of the filter |
 | `flow/` | the OpenROAD flow script of tune_ctrl, its configuration and constraints |
 | `layout/` | the Magic scripts of the drawn biquad |
-| `benches/` | ngspice decks, Tcl benches that search codes and measure the whole filter (`benches/tcl/`), the model's benches and the testbenches of tune_ctrl (`benches/logic/`) |
+| `benches/` | ngspice decks, the top level's estimated wire loads (`top_wires.spice`), Tcl benches that search codes and measure the whole filter (`benches/tcl/`), the model's benches and the testbenches of tune_ctrl (`benches/logic/`) |
 | `signoff/` | the two configurations, the exact copies of the locked limits and the open items |
 | `tests/` | tcltest cases of the measurement code; their inputs are in `tests/cases/`, the planted faults in `tests/faults/` |
 | `doc/` | the datasheet, the model, the design review, the design failures, the crossings and the plots |
