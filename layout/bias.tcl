@@ -68,14 +68,6 @@ proc layout::bs_tap {kind x1 x2 y} {
     }
 }
 
-proc layout::bs_port {name index layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 # a mim with its plate's lower left corner at (x, y), returning the plate's top edge
 proc layout::bs_cap {name x y side} {
     bs_device $name $x $y 0 sg13g2::cap_cmim w $side l $side wmax 75 lmax 75
@@ -497,12 +489,12 @@ proc layout::bias {} {
     # ports
     set pins [list iref $x_iref range_hi $x_range pd $x_pd vcm $vcm_x vb_n $pin_x(vb_n) vb_p $x_vb_p \
         vb_cm $pin_x(vb_cm) vb_sf $pin_x(vb_sf) vg_sf $vg_sf_x en_b $x_en pd_b $x_pd_b]
-    bs_port vdd 1 metal2 0 [expr {$height - 1.2}] 2.0 $height
-    bs_port vss 2 metal2 0 $bs_rail 2.0 [expr {$bs_rail + 1.2}]
+    port_label vdd 1 metal2 0 [expr {$height - 1.2}] 2.0 $height
+    port_label vss 2 metal2 0 $bs_rail 2.0 [expr {$bs_rail + 1.2}]
     set index 2
     foreach name {iref range_hi pd vcm vb_n vb_p vb_cm vb_sf vg_sf en_b pd_b} {
         set x [dict get $pins $name]
-        bs_port $name [incr index] metal4 [expr {$x - 0.15}] [expr {$height - 0.6}] [expr {$x + 0.15}] $height
+        port_label $name [incr index] metal4 [expr {$x - 0.15}] [expr {$height - 0.6}] [expr {$x + 0.15}] $height
     }
 
     # magic writes rppd without the extension block, so the cell carries it as a mask hint

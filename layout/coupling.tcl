@@ -17,33 +17,13 @@ namespace eval layout {
 # a rectangle and its mirror about the axis
 proc layout::cp_pair {layer x1 y1 x2 y2} {
     variable cp_axis
-    paint_box $layer $x1 $y1 $x2 $y2
-    paint_box $layer [expr {2 * $cp_axis - $x1}] $y1 [expr {2 * $cp_axis - $x2}] $y2
+    mirror_box $cp_axis $layer $x1 $y1 $x2 $y2
 }
 
 proc layout::cp_via_pair {n x y} {
     variable cp_axis
     via $n $x $y
     via $n [expr {2 * $cp_axis - $x}] $y
-}
-
-# a generator cell centred on (x, y), flipped left to right when sideways is 1
-proc layout::cp_device {name x y sideways generator args} {
-    box values 0 0 0 0
-    magic::gencell $generator $name {*}$args
-    select cell $name
-    if {$sideways} {sideways}
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
-proc layout::cp_port {name index layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 proc layout::coupling {} {
@@ -63,14 +43,14 @@ proc layout::coupling {} {
     set y_cap [expr {2.0 + $plate / 2.0}]
     set x_cap [expr {$cp_axis - $cp_cap_gap / 2.0 - $plate / 2.0}]
     set inner [expr {$cp_axis - $cp_cap_gap / 2.0}]
-    cp_device xc1 $x_cap $y_cap 0 sg13g2::cap_cmim w $cp_cap_side l $cp_cap_side
-    cp_device xc2 [expr {2 * $cp_axis - $x_cap}] $y_cap 1 sg13g2::cap_cmim w $cp_cap_side l $cp_cap_side
+    centred_device xc1 $x_cap $y_cap 0 sg13g2::cap_cmim w $cp_cap_side l $cp_cap_side
+    centred_device xc2 [expr {2 * $cp_axis - $x_cap}] $y_cap 1 sg13g2::cap_cmim w $cp_cap_side l $cp_cap_side
 
     # resistors between the caps, with the extension block that Magic leaves out of rppd
     set x_res [expr {$cp_axis - $cp_res_x}]
     set half [expr {$cp_res_length / 2.0}]
-    cp_device xr1 $x_res $y_cap 0 sg13g2::rppd w 0.5 l $cp_res_length guard 0 bar 0 vias 0
-    cp_device xr2 [expr {2 * $cp_axis - $x_res}] $y_cap 1 sg13g2::rppd w 0.5 l $cp_res_length guard 0 bar 0 vias 0
+    centred_device xr1 $x_res $y_cap 0 sg13g2::rppd w 0.5 l $cp_res_length guard 0 bar 0 vias 0
+    centred_device xr2 [expr {2 * $cp_axis - $x_res}] $y_cap 1 sg13g2::rppd w 0.5 l $cp_res_length guard 0 bar 0 vias 0
     set extblock {}
     foreach x [list $x_res [expr {2 * $cp_axis - $x_res}]] {
         lappend extblock {*}[lmap v [list [expr {$x - 0.43}] [expr {$y_cap - $half - 0.61}] \
@@ -104,14 +84,14 @@ proc layout::coupling {} {
 
     # ports
     set plate_half [expr {$cp_cap_side / 2.0 - 0.5}]
-    cp_port vss 1 metal1 [expr {$cp_axis - $tap_half}] 0.3 [expr {$cp_axis - $tap_half + 2.0}] 0.7
-    cp_port inp 2 metal6 [expr {$x_cap - 2.0}] [expr {$y_cap - 2.0}] [expr {$x_cap + 2.0}] [expr {$y_cap + 2.0}]
+    port_label vss 1 metal1 [expr {$cp_axis - $tap_half}] 0.3 [expr {$cp_axis - $tap_half + 2.0}] 0.7
+    port_label inp 2 metal6 [expr {$x_cap - 2.0}] [expr {$y_cap - 2.0}] [expr {$x_cap + 2.0}] [expr {$y_cap + 2.0}]
     set x_capn [expr {2 * $cp_axis - $x_cap}]
-    cp_port inn 3 metal6 [expr {$x_capn - 2.0}] [expr {$y_cap - 2.0}] [expr {$x_capn + 2.0}] [expr {$y_cap + 2.0}]
-    cp_port outp 4 metal4 [expr {$x_res - 0.2}] [expr {$top - 0.6}] [expr {$x_res + 0.2}] $top
+    port_label inn 3 metal6 [expr {$x_capn - 2.0}] [expr {$y_cap - 2.0}] [expr {$x_capn + 2.0}] [expr {$y_cap + 2.0}]
+    port_label outp 4 metal4 [expr {$x_res - 0.2}] [expr {$top - 0.6}] [expr {$x_res + 0.2}] $top
     set x_resn [expr {2 * $cp_axis - $x_res}]
-    cp_port outn 5 metal4 [expr {$x_resn - 0.2}] [expr {$top - 0.6}] [expr {$x_resn + 0.2}] $top
-    cp_port vcm 6 metal2 [expr {$cp_axis - 0.25}] 0 [expr {$cp_axis + 0.25}] 0.6
+    port_label outn 5 metal4 [expr {$x_resn - 0.2}] [expr {$top - 0.6}] [expr {$x_resn + 0.2}] $top
+    port_label vcm 6 metal2 [expr {$cp_axis - 0.25}] 0 [expr {$cp_axis + 0.25}] 0.6
 
     property MASKHINTS_EXTBLOCK $extblock
     select top cell

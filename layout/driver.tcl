@@ -20,8 +20,7 @@ namespace eval layout {
 # a rectangle and its mirror about the axis
 proc layout::dv_pair {layer x1 y1 x2 y2} {
     variable dv_axis
-    paint_box $layer $x1 $y1 $x2 $y2
-    paint_box $layer [expr {2 * $dv_axis - $x1}] $y1 [expr {2 * $dv_axis - $x2}] $y2
+    mirror_box $dv_axis $layer $x1 $y1 $x2 $y2
 }
 
 # a cut of 0.2 um square (Magic writes the kit's cut inside it) and its mirror
@@ -36,30 +35,11 @@ proc layout::dv_via {n x y} {
     via $n [expr {2 * $dv_axis - $x}] $y
 }
 
-# a generator cell centred on (x, y), flipped left to right when sideways is 1
-proc layout::dv_device {name x y sideways generator args} {
-    box values 0 0 0 0
-    magic::gencell $generator $name {*}$args
-    select cell $name
-    if {$sideways} {sideways}
-    lassign [box values] x1 y1 x2 y2
-    move to [um [expr {$x - ($x2 - $x1) / 2.0}]] [um [expr {$y - ($y2 - $y1) / 2.0}]]
-    select clear
-}
-
 # the left device at (x, y) and its mirror image on the right
 proc layout::dv_device_pair {left right x y generator args} {
     variable dv_axis
-    dv_device $left $x $y 0 $generator {*}$args
-    dv_device $right [expr {2 * $dv_axis - $x}] $y 1 $generator {*}$args
-}
-
-proc layout::dv_port {name index layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
+    centred_device $left $x $y 0 $generator {*}$args
+    centred_device $right [expr {2 * $dv_axis - $x}] $y 1 $generator {*}$args
 }
 
 proc layout::driver {} {
@@ -77,7 +57,7 @@ proc layout::driver {} {
     set ax $dv_axis
     set width [expr {2 * $ax}]
 
-    # ---- devices ------------------------------------------------------------------------------------------------
+    # devices
     # Sinks: 38 fingers of 5 um at L = 0.5 um, pitch 0.88 um. The odd columns (19, all inner) are the output and
     # the even ones vss, so the output carries the least drain diffusion. Each column's metal2 covers its middle 40%
     # only: full-length metal2 came within 0.15 um of the gate bars (M2.b) and put metal2 beside every output column.
@@ -120,7 +100,7 @@ proc layout::driver {} {
             [expr {$x + 0.43}] [expr {$yc + $half + 0.61}]] {format %.3f $v}]
     }
 
-    # ---- vss: rails, sink sources, guard rings ------------------------------------------------------------------
+    # vss: rails, sink sources, guard rings
     # the metal1 rail keeps 0.3 um from the sink rings and joins them with short stubs: where it overlapped a ring
     # along its length, the widened ring came within 0.185 um of the gate bar (M1.e)
     paint_box metal2 0 0 $width 1.2
@@ -144,7 +124,7 @@ proc layout::driver {} {
         dv_cut via2 [expr {$x + 0.25}] 0.6
     }
 
-    # ---- outputs: follower sources (odd columns) and sink drains (odd columns) on metal3 -------------------------
+    # outputs: follower sources (odd columns) and sink drains (odd columns) on metal3
     set y_out_sink [expr {$ys + 0.7}]
     dv_pair metal3 [expr {$xs - 16.1}] [expr {$y_out_sink - 0.25}] [expr {$xs + 16.1}] [expr {$y_out_sink + 0.25}]
     for {set k 1} {$k <= 37} {incr k 2} {
@@ -166,13 +146,13 @@ proc layout::driver {} {
     dv_cut via3 [expr {$xs + 0.25}] $y_out_sink
     dv_pair metal4 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] [expr {$y_out_sink + 0.25}]
 
-    # ---- vb_sf: the sinks' bottom gate bars, run out to the axis and joined ---------------------------------------------
+    # vb_sf: the sinks' bottom gate bars, run out to the axis and joined
     set y_vb [expr {$ys - 2.72}]
     dv_pair metal2 [expr {$xs + 16.5}] [expr {$y_vb - 0.1}] $ax [expr {$y_vb + 0.1}]
     paint_box via2 [expr {$ax - 0.1}] [expr {$y_vb - 0.1}] [expr {$ax + 0.1}] [expr {$y_vb + 0.1}]
     paint_box metal3 [expr {$ax - 0.2}] 0 [expr {$ax + 0.2}] [expr {$y_vb + 0.2}]
 
-    # ---- vdd: follower drains (even columns) on metal3, up to the rail under the caps ---------------------------
+    # vdd: follower drains (even columns) on metal3, up to the rail under the caps
     set y_drain [expr {$yf + 3.18}]
     dv_pair metal3 [expr {$xf - 5.1}] [expr {$y_drain - 0.5}] [expr {$xf + 5.1}] [expr {$y_drain + 0.5}]
     for {set k 0} {$k <= 18} {incr k 2} {
@@ -188,7 +168,7 @@ proc layout::driver {} {
         dv_cut via2 [expr {$x + 0.25}] [expr {$y_vdd + 0.5}]
     }
 
-    # ---- gates: from the top gate bar straight up to the cap's bottom plate --------------------------------------
+    # gates: from the top gate bar straight up to the cap's bottom plate
     set y_gate [expr {$yf + 5.125}]
     dv_cut via2 $xf $y_gate
     dv_pair metal3 [expr {$xf - 0.25}] [expr {$y_gate - 0.15}] [expr {$xf + 0.25}] [expr {$y_gate + 0.35}]
@@ -197,7 +177,7 @@ proc layout::driver {} {
     dv_cut via4 $xf [expr {$y_gate + 0.1}]
     dv_pair metal5 [expr {$xf - 0.3}] [expr {$y_gate - 0.2}] [expr {$xf + 0.3}] [expr {$y_plate + 0.5}]
 
-    # ---- resistors: gate ends stacked up to the plates, vg_sf ends joined on the axis ---------------------------
+    # resistors: gate ends stacked up to the plates, vg_sf ends joined on the axis
     set pad_low [expr {$yc - $half - 0.28}]
     set y_low [expr {$pad_low - 1.0}]
     dv_pair metal1 [expr {$xr - 0.23}] [expr {$y_low - 0.2}] [expr {$xr + 0.23}] [expr {$pad_low + 0.08}]
@@ -211,17 +191,17 @@ proc layout::driver {} {
     set top [expr {$y_plate + $plate + 1.0}]
     paint_box metal2 [expr {$ax - 0.2}] $y_high [expr {$ax + 0.2}] $top
 
-    # ---- ports --------------------------------------------------------------------------------------------------
-    dv_port vdd 1 metal2 0 $y_vdd 2.0 [expr {$y_vdd + 1.0}]
-    dv_port vss 2 metal2 0 0 2.0 1.2
-    dv_port inp 3 metal6 [expr {$xc - 2.0}] [expr {$yc - 2.0}] [expr {$xc + 2.0}] [expr {$yc + 2.0}]
+    # ports
+    port_label vdd 1 metal2 0 $y_vdd 2.0 [expr {$y_vdd + 1.0}]
+    port_label vss 2 metal2 0 0 2.0 1.2
+    port_label inp 3 metal6 [expr {$xc - 2.0}] [expr {$yc - 2.0}] [expr {$xc + 2.0}] [expr {$yc + 2.0}]
     set xcn [expr {2 * $ax - $xc}]
-    dv_port inn 4 metal6 [expr {$xcn - 2.0}] [expr {$yc - 2.0}] [expr {$xcn + 2.0}] [expr {$yc + 2.0}]
-    dv_port outp 5 metal4 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] 0.6
+    port_label inn 4 metal6 [expr {$xcn - 2.0}] [expr {$yc - 2.0}] [expr {$xcn + 2.0}] [expr {$yc + 2.0}]
+    port_label outp 5 metal4 [expr {$xs - 0.4}] 0 [expr {$xs + 0.4}] 0.6
     set xsn [expr {2 * $ax - $xs}]
-    dv_port outn 6 metal4 [expr {$xsn - 0.4}] 0 [expr {$xsn + 0.4}] 0.6
-    dv_port vg_sf 7 metal2 [expr {$ax - 0.2}] [expr {$top - 0.6}] [expr {$ax + 0.2}] $top
-    dv_port vb_sf 8 metal3 [expr {$ax - 0.2}] 0 [expr {$ax + 0.2}] 0.6
+    port_label outn 6 metal4 [expr {$xsn - 0.4}] 0 [expr {$xsn + 0.4}] 0.6
+    port_label vg_sf 7 metal2 [expr {$ax - 0.2}] [expr {$top - 0.6}] [expr {$ax + 0.2}] $top
+    port_label vb_sf 8 metal3 [expr {$ax - 0.2}] 0 [expr {$ax + 0.2}] 0.6
 
     property MASKHINTS_EXTBLOCK $extblock
     select top cell
