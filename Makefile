@@ -13,7 +13,7 @@ build/rtl/tune_ctrl.vvp: rtl/tune_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # every drawn block has one script of its own name, which writes build/layout/NAME.gds
-DRAWN := biquad driver coupling bias
+DRAWN := biquad driver coupling bias kouri_track
 layout: $(DRAWN:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl
@@ -22,6 +22,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	test -s $@
 
 build/layout/biquad.gds: layout/gm_cell.tcl layout/gm_in.tcl layout/cmfb.tcl layout/cap_bank.tcl
+build/layout/kouri_track.gds: build/layout/biquad.gds build/layout/bias.gds build/layout/driver.gds build/layout/coupling.gds
 
 model: build/model/kouri_track.osdi
 

@@ -1,9 +1,12 @@
-* Estimated wire loads of the top level, which is not drawn yet. Every whole-filter bench includes them beside
-* its instance xdut of kouri_track.
-xwa1p xdut.a1p 0 cparasitic c=20f
-xwa1n xdut.a1n 0 cparasitic c=20f
-xwa2p xdut.a2p 0 cparasitic c=20f
-xwa2n xdut.a2n 0 cparasitic c=20f
+* Wire loads of the top level for the benches that wire the drawn blocks through the schematic top. Every
+* whole-filter bench includes them beside its instance xdut of kouri_track. The four integrator pairs and the gate
+* pair take what the drawn top adds to them (its extraction less the blocks' own); the rest are estimates.
+xwa1p xdut.a1p 0 cparasitic c=15.4f
+xwa1n xdut.a1n 0 cparasitic c=13.8f
+xwa2p xdut.a2p 0 cparasitic c=17.7f
+xwa2n xdut.a2n 0 cparasitic c=16.4f
+xwgp xdut.gin_p 0 cparasitic c=2.2f
+xwgn xdut.gin_n 0 cparasitic c=2.2f
 xwvcm xdut.vcm 0 cparasitic c=40f
 xwvbn xdut.vb_n 0 cparasitic c=60f
 xwvbc xdut.vb_cm 0 cparasitic c=40f
