@@ -1,5 +1,5 @@
 * Wire loads of the top level for the benches that wire the drawn blocks through the schematic top. Every
-* whole-filter bench includes them beside its instance xdut of kouri_track. The four integrator pairs and the gate
+* whole-filter bench includes them beside its instance xdut of kouri_track. The two node-A pairs and the gate
 * pair take what the drawn top adds to them (its extraction less the blocks' own); the rest are estimates.
 xwa1p xdut.a1p 0 cparasitic c=15.4f
 xwa1n xdut.a1n 0 cparasitic c=13.8f

@@ -458,6 +458,35 @@ the integrator nodes (by 75 mV at typical for a load from code 32 to code 43, fr
 transient to 400 ns), and the common-mode loops bring it back over that time, with the passband gain following. The whole-IP transient of the results loads its code through tune_ctrl and measures from 225 ns after the
 load.
 
+Power-down
+----------
+
+With pd high the bias block clamps iref to vss and drives every bias line to the rail that turns its devices off:
+the tail, cmfb and sink lines and vcm and the follower gates to vss, vb_p to vdd. Each cmfb pulls its output, the
+gate line of its loads, to vdd, so every Gm-cell load is off at once. The range and code pins keep their state, and
+the bank's bit drivers hold their levels. The reference on iref must be off while pd is high and may return as pd
+falls. The iref clamp lets go about 25 ns after pd falls, so a reference that returns with pd falling finds the pin
+still held, and a reference left on during power-down runs into the clamp as supply current instead of lifting the
+pin.
+
+The pd bench (``benches/pd.sp``) feeds the reference through a PMOS mirror from vdd with real edges and counts
+every microamp drawn from vdd. It starts powered down from the operating point, wakes in the high range at code 32,
+powers down, moves to code 0 while off, wakes, powers down again, moves to the low range at code 63 and wakes. The
+supply current is read at the end of each power-down, after the off plates of the bank have settled, and the
+wake-up is the time from pd falling until every integrator node and vcm sit within 20 mV of their levels.
+
+FIGURES_PD
+
+Drawn blocks
+------------
+
+The biquad, the bias block, the driver and the input coupling are drawn in Magic with the kit's device generators,
+each by its own script, and each is signed off in its own configuration with one row on that block alone. The top
+level is not drawn yet, so the whole-IP benches wire the four extractions through the schematic top, whose wires
+carry estimated loads.
+
+FIGURES_BLOCKS
+
 Drawn biquad
 ------------
 
