@@ -43,7 +43,7 @@ cmixer out_p out_n 1p
 .control
 save i(vdd) i(vref) v(vdd) v(iref) v(xdut.vcm) v(xdut.a1p) v(xdut.a1n) v(xdut.xbq1.bp) v(xdut.xbq1.bn) v(xdut.a2p) v(xdut.a2n)
 + v(xdut.xbq2.bp) v(xdut.xbq2.bn)
-tran 2n 28.5u 0 5n
+tran 10n 28.5u 0 10n
 
 * supply and reference current while off, the last half microsecond of each power-down
 * After a power-down the loads, nearly off, charge the integrator nodes and banks towards vdd, which takes
