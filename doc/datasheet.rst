@@ -180,7 +180,7 @@ channel is fixed per corner. The tables give the code whose whole-filter centre 
 corner, as found by the testbenches' code search. Calibration against a replica biquad is not part of this IP.
 
 The ends of each range below are the centres of one extracted biquad with a gm_in as its next stage, from the tune
-bench of the sign-off run of commit b32d47c (CI, clean clone).
+bench of the sign-off run of commit 44d0b11 (CI, clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ bench of the sign-off run of commit b32d47c (CI, clean clone).
      - 36.4 MHz
 
 The fixed codes for the two channels that the specification names are taken from the select bench (165 MHz) and
-the hd3 bench (100 MHz) of the sign-off run of commit b32d47c. Each entry gives the code and the whole filter's
+the hd3 bench (100 MHz) of the sign-off run of commit 44d0b11. Each entry gives the code and the whole filter's
 centre at that code.
 
 .. list-table::
@@ -224,32 +224,33 @@ centre at that code.
      - 100 MHz, high range
      - 100 MHz, low range
    * - typical
-     - 20 (163.9 MHz)
-     - 3 (167.3 MHz)
-     - 43 (100.3 MHz)
-     - 15 (99.5 MHz)
+     - 20 (163.7 MHz)
+     - 3 (166.7 MHz)
+     - 43 (100.2 MHz)
+     - 15 (99.3 MHz)
    * - slow_hot
-     - 13 (165.5 MHz)
-     - 0 (169.4 MHz)
-     - 31 (100.4 MHz)
-     - 9 (101.7 MHz)
+     - 13 (165.2 MHz)
+     - 0 (168.8 MHz)
+     - 31 (100.2 MHz)
+     - 9 (101.5 MHz)
    * - fast_cold
-     - 28 (166.3 MHz)
-     - 7 (164.3 MHz)
-     - 59 (99.3 MHz)
-     - 22 (99.6 MHz)
+     - 28 (165.9 MHz)
+     - 7 (163.8 MHz)
+     - 58 (100.6 MHz)
+     - 22 (99.4 MHz)
    * - slow_cold
-     - 19 (164.0 MHz)
-     - 3 (167.4 MHz)
-     - 41 (99.5 MHz)
-     - 14 (100.6 MHz)
+     - 19 (163.8 MHz)
+     - 3 (166.8 MHz)
+     - 41 (99.4 MHz)
+     - 14 (100.4 MHz)
 
 Results
 -------
 
-The results below come from the sign-off run of commit b32d47c (CI, clean clone). In the Source column, extracted
-means that the drawn biquad is simulated from its extraction (capacitance only), with the bias block, driver and
-input coupling as schematics with estimated wire loads. Schematic means the cell schematics alone. Where a row is
+The results below come from the sign-off run of commit 44d0b11 (CI, clean clone). In the Source column, extracted
+means that the drawn biquad, bias block, driver and input coupling are simulated from their extractions
+(capacitance only), wired through the schematic top level with the drawn top's wire loads on the signal pairs and
+estimated loads on the bias, code and pd lines. Schematic means the cell schematics alone. Where a row is
 taken in both ranges, the entry gives the high range first. Figures taken "at the code nearest F" use the codes
 of the tables above. The stability rows add 40 fixed-seed mismatch samples at slow_hot and at fast_cold, and the Gm
 rows 20 at typical and at fast_cold.
@@ -295,51 +296,51 @@ rows 20 at typical and at fast_cold.
      - extracted
    * - -3 dB bandwidth at the code nearest 165 MHz (MHz)
      - 10 to 50
-     - 23.4 / 24.7
-     - 28.5 / 29.3
-     - 21.3 / 21.0
-     - 21.7 / 22.7
+     - 23.3 / 24.7
+     - 28.4 / 29.1
+     - 21.3 / 20.8
+     - 21.6 / 22.9
      - extracted
    * - passband gain from the open-circuit source at the code nearest 165 MHz (dB)
      - none
-     - -9.81 / -10.27
-     - -12.97 / -13.37
-     - -7.70 / -7.91
-     - -8.52 / -9.01
+     - -9.96 / -10.46
+     - -13.11 / -13.55
+     - -7.86 / -8.09
+     - -8.65 / -9.19
      - extracted
    * - Q of each biquad at the code nearest 165 MHz, both ranges
      - none
      - 4.24 to 4.48
-     - 3.61 to 3.78
-     - 4.79 to 5.11
-     - 4.60 to 4.84
+     - 3.62 to 3.77
+     - 4.81 to 5.10
+     - 4.60 to 4.83
      - extracted
    * - passband gain over the response at three times the centre, code nearest 100 MHz (dB)
      - at least 30
      - 43.1 / 42.8
-     - 40.1 / 39.8
-     - 45.1 / 44.9
-     - 44.5 / 44.2
+     - 40.2 / 39.9
+     - 45.2 / 44.9
+     - 44.6 / 44.2
      - extracted
    * - whole IP in transient, tone at the centre over the tone at three times it, high range, code nearest 100 MHz (dB)
      - at least 30
-     - 42.7
-     - 39.6
-     - 42.6
-     - 37.5
+     - 43.5
+     - 40.7
+     - 42.5
+     - 39.0
      - extracted
    * - impulse response, late over early deviation, worst sample, high range
      - at most 0.1
      - not taken
-     - 0.00089
-     - 0.0101
+     - 0.00083
+     - 0.0099
      - not taken
      - extracted
    * - Q of each biquad over the mismatch samples, high range
      - 3.15 to 5.85
      - not taken
-     - 3.54 to 3.83
-     - 4.77 to 5.22
+     - 3.55 to 3.82
+     - 4.77 to 5.23
      - not taken
      - extracted
    * - supply current, high range (mA)
@@ -365,17 +366,17 @@ rows 20 at typical and at fast_cold.
      - schematic
    * - the same, worst mismatch sample, both ranges (%)
      - at most 3
-     - 1.33
+     - 1.06
      - not taken
-     - 2.02
+     - 1.74
      - not taken
      - schematic
    * - lowest phase margin of the common-mode loops, both ranges, codes 0 and 63 (deg)
      - at least 45
-     - 95.3
      - 93.6
-     - 88.3
-     - 96.0
+     - 92.1
+     - 86.8
+     - 94.5
      - schematic
    * - model centre against the extracted biquad's, worst of 64 codes in each range (%)
      - at most 3
@@ -386,10 +387,10 @@ rows 20 at typical and at fast_cold.
      - model, extracted biquad
    * - IIP3 from a 160 and 170 MHz two-tone at the code nearest 165 MHz, available from the source (dBm)
      - at least -10
-     - 6.00 / 5.74
-     - 7.58 / 8.07
-     - 5.09 / 4.90
-     - -1.52 / -1.94
+     - 6.09 / 5.84
+     - 7.67 / 8.15
+     - 5.16 / 4.98
+     - -1.44 / -1.86
      - model
    * - the same, stretch
      - at least 0
@@ -400,25 +401,25 @@ rows 20 at typical and at fast_cold.
      - model
    * - noise figure at the code nearest 165 MHz against 50 ohm, estimated from .noise (dB)
      - at most 20 (stretch)
-     - 38.8 / 42.0
-     - 41.4 / 44.7
-     - 36.9 / 39.8
-     - 37.6 / 40.8
+     - 38.9 / 42.1
+     - 41.5 / 44.8
+     - 37.0 / 39.8
+     - 37.7 / 40.9
      - extracted
 
 Every row with a limit is met. The two stretch rows, which gate nothing, are missed: the noise figure everywhere,
-and an IIP3 of 0 dBm at slow_cold by 1.94 dB. The model's figures take their parameters from the gm_cell, gm_in
+and an IIP3 of 0 dBm at slow_cold by 1.86 dB. The model's figures take their parameters from the gm_cell, gm_in
 and driver schematics, the input coupling and the extracted biquad at the same corner (see the model's own
 description in ``doc/model.rst``). The same two-tone on the transistor filter (``twotone``, high range, -34 and
--28 dBm a tone) gives 5.45, 7.34, 6.34 and -1.14 dBm at typical, slow_hot, fast_cold and slow_cold, within 0.9 dB of
-the model at every corner, so slow_cold is the filter's own lowest intercept. The settling row is the worst of three
+-28 dBm a tone) gives 5.56, 7.44, 6.34 and -1.03 dBm at typical, slow_hot, fast_cold and slow_cold, within 0.83 dB
+of the model at every corner, so slow_cold is the filter's own lowest intercept. The settling row is the worst of three
 ramps a corner: 1 us at code 32, and 20 ns from every node at zero at codes 0 and 63.
 
 Noise
 -----
 
 The noise figure is an estimate from ``.noise``. The noise bench splits the input-referred noise power by block and
-by kind of device. In the sign-off run of commit b32d47c the split is nearly the same at every corner and range:
+by kind of device. In the sign-off run of commit 44d0b11 the split is nearly the same at every corner and range:
 
 .. list-table::
    :header-rows: 1
@@ -428,11 +429,11 @@ by kind of device. In the sign-off run of commit b32d47c the split is nearly the
    * - biquad 1 / biquad 2
      - 24 to 39% / 60 to 75%
    * - PMOS loads of Gm3 and Gm4
-     - 54 to 55%
+     - 54.4 to 55.2%
    * - triode devices of Gm3 and Gm4
      - 20 to 21%
    * - input pairs of Gm3 and Gm4
-     - 14%
+     - 14.0 to 14.4%
    * - gm_in, every device
      - 7.2 to 7.6%
    * - cmfb with its sense resistors
@@ -475,23 +476,127 @@ powers down, moves to code 0 while off, wakes, powers down again, moves to the l
 supply current is read at the end of each power-down, after the off plates of the bank have settled, and the
 wake-up is the time from pd falling until every integrator node and vcm sit within 20 mV of their levels.
 
-FIGURES_PD
+The figures below come from the pd bench in the sign-off run of commit 44d0b11, with the blocks extracted. The
+supply current counts the reference's own mirror. The first power-down starts from an operating point that ngspice
+reaches only by its transient fallback; the second and third come from operation, and the row takes the highest of
+the three.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 11 11
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+     - slow_cold
+   * - supply current in power-down, settled (uA)
+     - at most 10
+     - 0.41
+     - 0.89
+     - 0.90
+     - 0.078
+   * - the same at ff, 1.32 V, 85 C (uA)
+     - at most 10
+     -
+     -
+     - 5.52
+     -
+   * - wake-up, pd falling to every integrator node within 20 mV (us)
+     - at most 2
+     - 0.29
+     - 0.34
+     - 0.24
+     - 0.36
+   * - v(iref) outside 0 to vdd while pd is high (mV)
+     - at most 10
+     - 0.22
+     - 0.03
+     - 0.21
+     - 0.31
+   * - supply current once awake, high range (mA)
+     - none
+     - 7.68
+     - 6.98
+     - 8.08
+     - 6.16
+   * - whole IP in transient after a power-down and wake-up through tune_ctrl, tone at the centre over the tone at
+       three times it (dB)
+     - at least 30
+     - 40.5
+     - not taken
+     - not taken
+     - not taken
+
+The wake-up after a power-down with the range or code changed while off is no slower than after one without: the
+worst of the three wake-ups is the figure above. At the three crossings of the ranges (``doc/crossings.rst``) the
+settled current is 5.77 uA or less and the wake-up 0.33 us or less. With a reference left on during power-down the
+clamp holds iref at 13 to 22 mV (biasref bench, bias block alone).
 
 Drawn blocks
 ------------
 
 The biquad, the bias block, the driver and the input coupling are drawn in Magic with the kit's device generators,
-each by its own script, and each is signed off in its own configuration with one row on that block alone. The top
-level is not drawn yet, so the whole-IP benches wire the four extractions through the schematic top, whose wires
-carry estimated loads.
+each by its own script, and the top level places and wires the four. Each is signed off in its own configuration
+with one row on that block alone. The whole-IP benches of the results wire the four extractions through the
+schematic top, with the drawn top's wire loads on the signal pairs. They do not simulate the flat extracted top
+yet.
 
-FIGURES_BLOCKS
+The figures come from the configurations of the sign-off run of commit 44d0b11, each of which ends in SIGNOFF
+PASS. Each row is held at the four corners on the extracted block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 10 12 48
+
+   * - Block
+     - Size
+     - Area
+     - Wiring
+     - Row on the block alone, typical / slow_hot / fast_cold / slow_cold
+   * - biquad
+     - 445.7 x 331.5 um
+     - 0.148 mm2
+     - 7.95 pF
+     - highest centre of the high range, at least 300 MHz: 373.7 / 316.3 / 434.0 / 380.2 MHz
+   * - bias
+     - 111.0 x 99.2 um
+     - 0.011 mm2
+     - 0.28 pF
+     - one tail unit on vb_n over iref, 0.25 within 15%: 0.244 / 0.235 / 0.254 / 0.224
+   * - driver
+     - 132.4 x 87.2 um
+     - 0.012 mm2
+     - 0.34 pF
+     - gain at 400 MHz into the mixer input, at least 0.7: 0.715 / 0.703 / 0.725 / 0.718
+   * - coupling
+     - 69.4 x 34.2 um
+     - 0.002 mm2
+     - 0.04 pF
+     - loss from the source into the gm_in gates at 50 MHz, at most 1.5 dB: 1.05 / 0.89 / 1.28 / 0.91 dB
+   * - kouri_track
+     - 1071.7 x 461.9 um
+     - 0.495 mm2
+     - 17.2 pF
+     - supply current of the flat extracted top, at most 10 mA: 7.75 / 7.52 / 8.00 / 7.22 mA
+
+Every block shows no DRC violation and an LVS match. The whole IP occupies 0.495 mm2. Its top level places the
+input coupling, the two biquads side by side in one orientation, the driver and the bias block below them, with
+the differential pairs as mirrored paths of equal length. The drawn driver presents 173 fF at its input at
+typical, 28 to 43% more than gm_in in the high range, so biquad 2's node A carries more than biquad 1's. This
+stands as an open item.
+
+.. figure:: plots/kouri_track_layout.png
+
+   The drawn top level: the input coupling at the left, the two biquads, the driver at the right and the bias block
+   below.
 
 Drawn biquad
 ------------
 
 One biquad is drawn in Magic with the kit's device generators and is signed off in its own configuration. The
-figures below come from that configuration in the sign-off run of commit b32d47c, which ends in SIGNOFF PASS.
+figures below come from that configuration in the sign-off run of commit 44d0b11, which ends in SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -503,13 +608,13 @@ figures below come from that configuration in the sign-off run of commit b32d47c
      - no violation
      - layout
    * - LVS
-     - 1086 devices and 16 ports match
+     - 1084 devices and 17 ports match
      - layout
    * - area
-     - 0.147 mm2
+     - 0.148 mm2
      - layout
    * - wiring capacitance of all nets
-     - 7.9 pF
+     - 7.95 pF
      - extracted
    * - highest centre of the high range, typical / slow_hot / fast_cold / slow_cold
      - 373.7 / 316.3 / 434.0 / 380.2 MHz
@@ -559,8 +664,8 @@ The register is placed and routed with the kit's stock OpenROAD flow (``make flo
 code output loaded with four inverter inputs (12.2 fF) and pd with the gates of the bias block's power-down clamps
 (18.4 fF), and timed at the slow and the fast corner with a 5% derate. Its
 self-checking testbench loads every code in both ranges, checks holds, resets between edges and resets together with
-a load, tunes, powers down and wakes with other data on the unused inputs, and the reset test checks that no output is unknown after reset with the inputs unknown. The figures come
-from the sign-off run of commit b32d47c.
+a load, tunes, powers down and wakes with other data on the unused inputs, and the reset test checks that no
+output is unknown after reset with the inputs unknown. The figures come from the sign-off run of commit 44d0b11.
 
 .. list-table::
    :header-rows: 1
@@ -570,13 +675,13 @@ from the sign-off run of commit b32d47c.
    * - testbench and reset test failures
      - 0
    * - worst setup slack, slow and fast corners
-     - 12.85 ns
+     - 12.84 ns
    * - worst hold slack, slow and fast corners
-     - 0.119 ns
+     - 0.120 ns
    * - violations after detailed routing
      - 0
    * - cells after place and route
-     - 39, 633 um2
+     - 43, 717 um2
 
 Degeneration ratio of the Gm cell
 ---------------------------------
@@ -633,7 +738,7 @@ Plots
 -----
 
 ``make plots`` draws the curves below with ``scripts/plots.tcl`` from the spec folder of a sign-off run. Those shown
-come from the sign-off run of commit b32d47c. The Gm curves come from the ``make gmratio`` run above.
+come from the sign-off run of commit 44d0b11. The Gm curves come from the ``make gmratio`` run above.
 
 .. figure:: plots/tuning.png
 

@@ -23,12 +23,13 @@ together and Q holds. All devices are 1.2 V `sg13_lv` MOS, `cap_cmim` and `rppd`
 
 ## Results
 
-Every figure below comes from a run of `bash .ci/run` on a clean clone of commit b32d47c (1238 s on 8 cores), unless
-a table says otherwise. The biquad is drawn
-(`layout/biquad.tcl`), and every bench that instantiates it simulates its extraction by Magic, capacitance only.
-The bias block, the driver and the input coupling are schematics with estimated wire loads, and so are the leaf
-cells of the two probe benches (`cmfb` and the open biquad of `tune`) and the blocks that the model's benches fit
-(gm_cell, gm_in, driver). Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, high passives),
+Every figure below comes from a run of `bash .ci/run` on a clean clone of commit 44d0b11 (1678 s on 8 cores), unless
+a table says otherwise. The biquad, the bias block, the driver and the input coupling are drawn, and every bench
+that instantiates one simulates its extraction by Magic, capacitance only. The whole-IP benches wire the four
+extractions through the schematic top level, with the drawn top's wire loads on the signal pairs and estimated
+loads on the bias, code and pd lines (`benches/top_wires.spice`). The leaf cells of the two probe benches (`cmfb`
+and the open biquad of `tune`) and the blocks that the model's benches fit (gm_cell, gm_in, driver) are schematics
+with estimated wire loads. Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, high passives),
 fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high passives). The stability rows
 add 40 fixed-seed mismatch samples at fast_cold and at slow_hot, and the project's own row gm_linearity_mismatch 20
 at typical and at fast_cold.
@@ -39,33 +40,42 @@ at typical and at fast_cold.
 | tune_high_reach, highest high-range centre | extracted biquad | at least 300 MHz | 316.3 MHz | slow_hot |
 | tune_overlap | extracted biquad | at least 1 | 2.53 | fast_cold |
 | tune_step, largest move between adjacent codes | extracted biquad | at most 8 % | 7.67 % | slow_cold |
-| select_bw, -3 dB band at the code nearest 165 MHz | whole IP, extracted biquads | 10 to 50 MHz | 21.0 to 29.3 MHz | fast_cold, slow_hot |
-| hd3_reject, third-harmonic rejection near 100 MHz | whole IP, extracted biquads | at least 30 dB | 39.8 dB | slow_hot |
-| stable_decay, late over early impulse response | whole IP, extracted biquads | at most 0.1 | 0.0101 | fast_cold, sample 10 |
-| stable_q, Q of each biquad | whole IP, extracted biquads | 3.15 to 5.85 | 3.54 to 5.22 | slow_hot and fast_cold samples |
+| select_bw, -3 dB band at the code nearest 165 MHz | whole IP, extracted blocks | 10 to 50 MHz | 20.8 to 29.1 MHz | fast_cold, slow_hot |
+| hd3_reject, third-harmonic rejection near 100 MHz | whole IP, extracted blocks | at least 30 dB | 39.9 dB | slow_hot |
+| stable_decay, late over early impulse response | whole IP, extracted blocks | at most 0.1 | 0.0099 | fast_cold |
+| stable_q, Q of each biquad | whole IP, extracted blocks | 3.15 to 5.85 | 3.55 to 5.23 | slow_hot and fast_cold samples |
 | gm_linearity, Gm change over +-75 mV | gm_cell schematic | at most 3 % | 1.11 % | fast_cold |
-| gm_linearity_mismatch, the same over 20 samples (project row) | gm_cell schematic | at most 3 % | 2.02 % | fast_cold |
-| iip3, 160 and 170 MHz two-tone at the code nearest 165 MHz | model | at least -10 dBm | -1.94 dBm | slow_cold |
+| gm_linearity_mismatch, the same over 20 samples (project row) | gm_cell schematic | at most 3 % | 1.74 % | fast_cold |
+| iip3, 160 and 170 MHz two-tone at the code nearest 165 MHz | model | at least -10 dBm | -1.86 dBm | slow_cold |
 | model_f0, model centre against the extracted biquad's, 128 codes | model, extracted biquad | at most 3 % | 0.65 % | slow_hot |
-| model_twotone_gap, model IIP3 minus the transistors' (project row) | model, whole IP with extracted biquads | -2 to 2 dB | -0.90 to +0.59 dB | fast_cold, typical |
-| supply_current, high range | whole IP, extracted biquads | at most 10 mA | 7.75 mA | typical |
-| main_typical, whole IP with tune_ctrl in transient | whole IP, extracted biquads | at least 30 dB | 42.7 dB | typical |
-| main_corners, the same at every corner | whole IP, extracted biquads | at least 30 dB | 37.5 dB | slow_cold |
-| cmfb_phase_margin | leaf-cell probe, schematic | at least 45 deg | 88.3 deg | fast_cold |
-| startup, settling after a supply ramp (three ramps a corner) | whole IP, extracted biquads | at most 2 us | 0.30 us | slow_hot |
+| model_twotone_gap, model IIP3 minus the transistors' (project row) | model, whole IP with extracted blocks | -2 to 2 dB | -0.83 to +0.58 dB | fast_cold, typical |
+| supply_current, high range | whole IP, extracted blocks | at most 10 mA | 7.75 mA | typical |
+| main_typical, whole IP with tune_ctrl in transient | whole IP, extracted blocks | at least 30 dB | 43.5 dB | typical |
+| main_corners, the same at every corner | whole IP, extracted blocks | at least 30 dB | 39.0 dB | slow_cold |
+| cmfb_phase_margin | leaf-cell probe, schematic | at least 45 deg | 86.8 deg | fast_cold |
+| startup, settling after a supply ramp (three ramps a corner) | whole IP, extracted blocks | at most 2 us | 0.30 us | slow_hot |
 | logic_bench, failures of the testbench and the reset test | RTL in Icarus | 0 | 0 | |
-| flow_setup, worst setup slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 12.85 ns | |
-| flow_hold, worst hold slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 0.119 ns | |
+| flow_setup, worst setup slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 12.84 ns | |
+| flow_hold, worst hold slack, slow and fast, 5% derate | routed tune_ctrl | at least 0 ns | 0.120 ns | |
 | flow_drc, violations after detailed routing | routed tune_ctrl | 0 | 0 | |
+| pd_supply, supply current in power-down, settled (project row) | whole IP, extracted blocks | at most 10 uA | 0.90 uA | fast_cold |
+| pd_supply_leakage, the same at ff, 1.32 V, 85 C (project row) | whole IP, extracted blocks | at most 10 uA | 5.52 uA | fast_cold at 85 C |
+| pd_wake, wake-up after power-downs with the range and code changed (project row) | whole IP, extracted blocks | at most 2 us | 0.36 us | slow_cold |
+| pd_iref, v(iref) outside 0 to vdd while pd is high (project row) | whole IP, extracted blocks | at most 10 mV | 0.31 mV | slow_cold |
+| main_wake, main's rejection after a power-down and wake-up (project row) | whole IP, extracted blocks | at least 30 dB | 40.5 dB | typical |
 | tune_high_reach in the drawn biquad's own configuration | extracted biquad | at least 300 MHz | 316.3 MHz | slow_hot |
-| iip3_stretch (stretch) | model | at least 0 dBm | -1.94 dBm, unmet | slow_cold |
-| noise_figure (stretch, estimated from .noise) | whole IP, extracted biquads | at most 20 dB | 36.9 to 44.7 dB, unmet | slow_hot |
+| tail_ratio in the bias block's configuration (project row) | extracted bias | 0.2125 to 0.2875 | 0.224 | slow_cold |
+| driver_gain at 400 MHz in the driver's configuration (project row) | extracted driver | at least 0.7 | 0.703 | slow_hot |
+| coupling_loss at 50 MHz in the coupling's configuration (project row) | extracted coupling | at most 1.5 dB | 1.28 dB | fast_cold |
+| top_supply in the top level's configuration (project row) | flat extracted top | at most 10 mA | 8.00 mA | fast_cold |
+| iip3_stretch (stretch) | model | at least 0 dBm | -1.86 dBm, unmet | slow_cold |
+| noise_figure (stretch, estimated from .noise) | whole IP, extracted blocks | at most 20 dB | 37.0 to 44.8 dB, unmet | slow_hot |
 
-Both configurations end in SIGNOFF PASS. The drawn biquad's configuration shows DRC 0 and an LVS match. The four
-planted faults are caught: the triode devices at the minimum length move gm_linearity to 48.8% or more at every
-corner, gm_in drawn as a copy of gm_cell with its pair at the minimum length drops the model's iip3 to -12.9 dBm
-(slow_hot) or lower, the via left out of Gm3's output fails LVS, and a reset code written as 31 fails the logic
-bench.
+All six configurations end in SIGNOFF PASS, and every drawn block shows DRC 0 and an LVS match. The five planted
+faults are caught: the triode devices at the minimum length move gm_linearity to 48.8% or more at every corner,
+gm_in drawn as a copy of gm_cell with its pair at the minimum length drops the model's iip3 to -12.9 dBm (slow_hot)
+or lower, the via left out of Gm3's output fails the biquad's LVS, the via left out of the driver's follower gates
+fails the driver's LVS, and a reset code written as 31 fails the logic bench.
 
 The start-up deck (`benches/startup.sp`) ramps supply and reference in 1 us at code 32 from the operating point with
 every source at zero, and in 20 ns from every node at zero (uic) at codes 0 and 63, each with 2 us of record past
@@ -82,7 +92,7 @@ The tune bench gives the centre at both ends of each range, for one biquad with 
 | fast_cold | 434.0 / 94.7 MHz | 239.5 / 48.3 MHz |
 | slow_cold | 380.2 / 71.7 MHz | 207.6 / 36.4 MHz |
 
-At the code nearest 165 MHz the biquads' Q (select, extracted) lies between 3.61 (slow_hot) and 5.11 (fast_cold). Q
+At the code nearest 165 MHz the biquads' Q (select, extracted) lies between 3.62 (slow_hot) and 5.10 (fast_cold). Q
 follows Gm while most of the residual conductance is rppd, which follows neither process nor temperature, so Q is
 lowest at slow_hot.
 
@@ -95,10 +105,10 @@ by 3 +- 0.5 dB per dB.
 
 | Corner | model_f0 (worst code, high range) | iip3, model, high / low range | twotone, transistors / model (high) | main rej3 | main wanted tone |
 |---|---|---|---|---|---|
-| typical | 0.47 % (23) | 6.00 / 5.74 dBm | 5.45 / 6.04 dBm | 42.7 dB | 108.7 mV |
-| slow_hot | 0.65 % (17) | 7.58 / 8.07 dBm | 7.34 / 7.58 dBm | 39.6 dB | 82.8 mV |
-| fast_cold | 0.38 % (28) | 5.09 / 4.90 dBm | 6.34 / 5.43 dBm | 42.6 dB | 114.7 mV |
-| slow_cold | 0.54 % (17) | -1.52 / -1.94 dBm | -1.14 / -1.52 dBm | 37.5 dB | 122.6 mV |
+| typical | 0.47 % (23) | 6.09 / 5.84 dBm | 5.56 / 6.13 dBm | 43.5 dB | 107.8 mV |
+| slow_hot | 0.65 % (17) | 7.67 / 8.15 dBm | 7.44 / 7.67 dBm | 40.7 dB | 82.1 mV |
+| fast_cold | 0.38 % (28) | 5.16 / 4.98 dBm | 6.34 / 5.51 dBm | 42.5 dB | 112.0 mV |
+| slow_cold | 0.54 % (17) | -1.44 / -1.86 dBm | -1.03 / -1.44 dBm | 39.0 dB | 121.7 mV |
 
 The lowest intercept lies at slow_cold, where the loads keep the least headroom, on the model and on the
 transistors alike. main measures 250 ns after reset, about 225 ns after tune_ctrl loads the code: the bank plates
@@ -110,8 +120,12 @@ device (about 55% loads, 20% triode devices, 14% pairs, 7.5% gm_in, 1.6 to 1.9% 
 corner). The gain
 plan (`doc/gain_plan.rst`) weighs gain, load and scale against noise figure and intercept.
 
-The unmet stretch rows, the crossing Q spread and the driver's budgets stay listed in `signoff/pending`, and CI prints
-that list. The crossings of the ranges are in `doc/crossings.rst`, the datasheet in `doc/datasheet.rst`.
+The power-down mode is described in the datasheet. The pd bench (`benches/pd.sp`) feeds the reference through a
+PMOS mirror from vdd, powers the filter down three times with the range and code moved while off, and reads the
+settled supply current, the wake-up and v(iref).
+
+The unmet stretch rows, the crossing Q spread, the driver's budgets and the whole-IP benches on the flat extracted
+top stay listed in `signoff/pending`, and CI prints that list. The crossings of the ranges are in `doc/crossings.rst`, the datasheet in `doc/datasheet.rst`.
 
 The curves of the datasheet come from the same run (`make plots` draws them, the Gm curves from `make gmratio`):
 
@@ -137,12 +151,30 @@ common centroid between dummies.
 
 | Figure | Value |
 |---|---|
-| size | 0.147 mm2 (about 425 by 350 um) |
-| wiring capacitance of all nets (pex) | 7.9 pF |
+| size | 0.148 mm2 (445.7 by 331.5 um) |
+| wiring capacitance of all nets (pex) | 7.95 pF |
 | node A (outp, outn), a side | 299 and 307 fF, 30 fF of it between them |
 | node B (bp, bn), a side | 266 and 274 fF, 20 fF of it between them |
 
 ![the drawn biquad](doc/plots/biquad_layout.png)
+
+The other blocks are drawn the same way, one script each. `layout/bias.tcl` places the NMOS and PMOS mirror units
+in two common-centroid rows with dummies at the ends, every output unit paired about the reference units, and the
+decoupling MIMs below them. `layout/driver.tcl` mirrors the two followers, their sinks, coupling caps and gate
+resistors about the block's axis, each follower's gate dropping straight from its cap's bottom plate.
+`layout/coupling.tcl` mirrors the two input caps and their bias resistors. `layout/kouri_track.tcl` reads the four
+drawn blocks and places the coupling, the two biquads side by side in one orientation, the driver and the bias
+block below, with the differential pairs drawn as mirrored, equal-length paths and every port labelled on metal.
+
+| Block | Size | Area | Wiring capacitance (pex) |
+|---|---|---|---|
+| biquad | 445.7 by 331.5 um | 0.148 mm2 | 7.95 pF |
+| bias | 111.0 by 99.2 um | 0.011 mm2 | 0.28 pF |
+| driver | 132.4 by 87.2 um | 0.012 mm2 | 0.34 pF |
+| coupling | 69.4 by 34.2 um | 0.002 mm2 | 0.04 pF |
+| kouri_track, the whole IP | 1071.7 by 461.9 um | 0.495 mm2 | 17.2 pF, all nets flat |
+
+![the drawn top level](doc/plots/kouri_track_layout.png)
 
 ## Ports
 
