@@ -46,7 +46,7 @@ xr3 pd pd_slow vss rppd w=0.5u l=40u  ; 21 kohm
 xc7 pd_slow vss cap_cmim w=26u l=26u  ; 1 pF
 xm22 pd_b pd vss vss sg13_lv_nmos w=0.5u l=0.13u  ; minimum
 xm23 pd_b pd vdd vdd sg13_lv_pmos w=1u l=0.13u  ; minimum
-xm24 iref pd_slow vss vss sg13_lv_nmos w=4u l=0.13u  ; 100 uA left on gives about 40 mV
+xm24 iref pd_slow vss vss sg13_lv_nmos w=4u l=0.13u  ; 100 uA left on gives 13 to 22 mV
 xm25 reference pd vss vss sg13_lv_nmos w=1u l=0.13u
 xm26 vb_p pd_b vdd vdd sg13_lv_pmos w=2u l=0.13u  ; every pmos mirror off
 xm27 vb_n pd vss vss sg13_lv_nmos w=1u l=0.13u  ; tails, nrl tails

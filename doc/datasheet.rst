@@ -408,8 +408,8 @@ rows 20 at typical and at fast_cold.
      - extracted
 
 Every row with a limit is met. The two stretch rows, which gate nothing, are missed: the noise figure everywhere,
-and an IIP3 of 0 dBm at slow_cold by 1.86 dB. The model's figures take their parameters from the gm_cell, gm_in
-and driver schematics, the input coupling and the extracted biquad at the same corner (see the model's own
+and an IIP3 of 0 dBm at slow_cold by 1.86 dB. The model's figures take their parameters from the gm_cell and gm_in
+schematics, the extracted driver, the input coupling and the extracted biquad at the same corner (see the model's own
 description in ``doc/model.rst``). The same two-tone on the transistor filter (``twotone``, high range, -34 and
 -28 dBm a tone) gives 5.56, 7.44, 6.34 and -1.03 dBm at typical, slow_hot, fast_cold and slow_cold, within 0.83 dB
 of the model at every corner, so slow_cold is the filter's own lowest intercept. The settling row is the worst of three

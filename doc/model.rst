@@ -89,7 +89,7 @@ differs between the ranges and only a table per range can hold it: with half B o
        the drop across the coupling, and over the voltage at the gates (two-tone benches only)
    * - gain
      - driver gain into 1 kohm in parallel with 1 pF
-     - AC run of the driver (schematic) at 165 MHz from a 50 ohm source
+     - AC run of the driver (its extraction in sign-off) at 165 MHz from a 50 ohm source
    * - gain3
      - the driver's cubic
      - gain times the ratio of cubic to linear term, least-squares fit of the output against the input over two

@@ -28,7 +28,7 @@ a table says otherwise. The biquad, the bias block, the driver and the input cou
 that instantiates one simulates its extraction by Magic, capacitance only. The whole-IP benches wire the four
 extractions through the schematic top level, with the drawn top's wire loads on the signal pairs and estimated
 loads on the bias, code and pd lines (`benches/top_wires.spice`). The leaf cells of the two probe benches (`cmfb`
-and the open biquad of `tune`) and the blocks that the model's benches fit (gm_cell, gm_in, driver) are schematics
+and the open biquad of `tune`) and the cells that the model's benches fit (gm_cell, gm_in) are schematics
 with estimated wire loads. Corners: typical (tt, 1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, high passives),
 fast_cold (ff, 1.32 V, -20 C, low passives) and slow_cold (ss, 1.08 V, -20 C, high passives). The stability rows
 add 40 fixed-seed mismatch samples at fast_cold and at slow_hot, and the project's own row gm_linearity_mismatch 20
