@@ -18,7 +18,8 @@ drives the mixer input through source followers. It is built from 1.2 V ``sg13_l
 ``rppd`` only.
 
 The tuning register ``tune_ctrl`` is a separate block. It takes a range and a code on a clock edge and drives the
-range and code pins of the filter.
+range and code pins of the filter, and holds the power-down pin from a strobe of its own. In power-down (pd high)
+the filter draws under 1 uA at the four corners and 5.5 uA at ff, 1.32 V, 85 C, and it wakes within 0.4 us.
 
 Block diagram
 -------------
@@ -137,7 +138,7 @@ Operating conditions
      - 1 kohm in parallel with 1 pF, differential (mixer input)
    * - tune_ctrl clock
      - 50 MHz
-   * - range and code pins
+   * - range, code and pd pins
      - logic levels of vdd and vss
 
 Every figure is given at the four corners below. Passive devices (MIM capacitors, poly resistors) follow their own
