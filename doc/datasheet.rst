@@ -19,7 +19,8 @@ drives the mixer input through source followers. It is built from 1.2 V ``sg13_l
 
 The tuning register ``tune_ctrl`` is a separate block. It takes a range and a code on a clock edge and drives the
 range and code pins of the filter, and holds the power-down pin from a strobe of its own. In power-down (pd high)
-the filter draws under 1 uA at the four corners and 5.5 uA at ff, 1.32 V, 85 C, and it wakes within 0.4 us.
+the filter draws under 1 uA at the four corners and 5.5 uA at ff, 1.32 V, 85 C, and it wakes within 0.4 us (CI run
+on 44d0b11, extracted blocks).
 
 Block diagram
 -------------
