@@ -85,6 +85,16 @@ proc layout::kt_vias {n x1 y1 x2 y2} {
 }
 
 # metal3 up to TopMetal1 at one point
+# a metal4 line at y down on metal3 at x to a block's metal2 pin, joined across to the pin's far end
+proc layout::kt_feed {x y instance name} {
+    lassign [kt_pin $instance $name] x1 y1 x2 y2
+    set pin_y [expr {($y1 + $y2) / 2.0}]
+    via 3 $x $y
+    kt_vline metal3 $x $y $pin_y 0.2
+    via 2 $x $pin_y
+    paint_box metal2 [expr {$x - 0.2}] $y1 $x2 $y2
+}
+
 proc layout::kt_top_stack {x y} {
     via 3 $x $y
     via 4 $x $y
@@ -288,12 +298,7 @@ proc layout::kouri_track {} {
     }
 
     # vcm of the coupling
-    lassign [kt_pin xcin vcm] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    via 3 $x_vcm_feed $line(vcm)
-    kt_vline metal3 $x_vcm_feed $line(vcm) $y 0.2
-    via 2 $x_vcm_feed $y
-    paint_box metal2 [expr {$x_vcm_feed - 0.2}] $y1 $x2 $y2
+    kt_feed $x_vcm_feed $line(vcm) xcin vcm
 
     # lines below the biquads
     foreach net {vg_sf vb_sf iref range_hi pd} {
@@ -317,12 +322,7 @@ proc layout::kouri_track {} {
 
     # vg_sf to the driver
     # It must cross one side of node A to reach the axis, and crosses under the p plate's TopMetal1 feed.
-    lassign [kt_pin xdrv vg_sf] x1 y1 x2 y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    via 3 $x_vg_sf $line(vg_sf)
-    kt_vline metal3 $x_vg_sf $line(vg_sf) $y 0.2
-    via 2 $x_vg_sf $y
-    paint_box metal2 [expr {$x_vg_sf - 0.2}] $y1 $x2 $y2
+    kt_feed $x_vg_sf $line(vg_sf) xdrv vg_sf
 
     # vb_sf to the driver
     # It must cross one output to reach the axis, and crosses under out_p.
