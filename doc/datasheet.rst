@@ -63,7 +63,7 @@ Ports
    * - kouri_track
      - iref
      - input
-     - bias reference current, pushed into the pin
+     - bias reference current, 100 uA pushed into the pin, which sits up to 0.90 V above vss (operating conditions)
    * - kouri_track
      - range_hi
      - input
@@ -132,7 +132,7 @@ Operating conditions
    * - temperature
      - -20 to 85 C
    * - reference current (iref)
-     - 100 uA
+     - 100 uA, held with the pin up to 0.90 V above vss (0.18 V below vdd, slow_cold)
    * - source
      - 50 ohm differential
    * - load
@@ -173,6 +173,14 @@ corner of the kit.
      - 1.08 V
      - -20 C
      - high (wcs)
+
+The iref pin is the top of the bias block's reference diode stack, so the source must keep its 100 uA with the pin
+close to vdd. The biasop bench prints the pin's level with an ideal 100 uA source (``signoff sim
+signoff/kouri-track.toml biasop`` at the four corners, extracted bias block, commit fb69a03): 0.761 V at typical,
+0.805 V at slow_hot, 0.709 V at fast_cold and 0.904 V at slow_cold, which leaves 0.44, 0.27, 0.61 and 0.18 V to
+vdd. Every bench but the pd bench feeds iref from an ideal current source, held or ramped. A source that cannot
+hold its current that close to vdd delivers less at the slow corners, and the tail currents, the Gm and the centre
+frequencies fall with it.
 
 Tuning
 ------
@@ -477,6 +485,14 @@ every microamp drawn from vdd. It starts powered down from the operating point, 
 powers down, moves to code 0 while off, wakes, powers down again, moves to the low range at code 63 and wakes. The
 supply current is read at the end of each power-down, after the off plates of the bank have settled, and the
 wake-up is the time from pd falling until every integrator node and vcm sit within 20 mV of their levels.
+
+At slow_hot and slow_cold the pin leaves that mirror's output device little headroom (0.27 and 0.18 V to vdd,
+see the operating conditions), and the mirror delivers less than 100 uA there: 92.2 uA at slow_hot and
+85.3 uA at slow_cold, against 97.9 uA at typical and 99.8 uA at fast_cold. These come from an operating point of
+the biasop deck with the pd bench's mirror in place of its ideal source, run by hand on commit fb69a03 with the
+bias block extracted, and not part of CI. The slow_hot and slow_cold columns below are therefore for a reduced
+reference: the supply current once awake is that of the reduced reference, and the wake-up is read against the
+levels it sets.
 
 The figures below come from the pd bench in the sign-off run of commit 44d0b11, with the blocks extracted. The
 supply current counts the reference's own mirror. The first power-down starts from an operating point that ngspice

@@ -183,7 +183,7 @@ block below, with the differential pairs drawn as mirrored, equal-length paths a
 | vdd, vss | supply | 1.08 to 1.32 V |
 | in_p, in_n | input | differential RF input from the LNA, AC coupled on chip |
 | out_p, out_n | output | differential output into the mixer (1 kohm in parallel with 1 pF) |
-| iref | input | 100 uA bias reference current, pushed into the pin |
+| iref | input | 100 uA bias reference current, pushed into the pin, which sits up to 0.90 V above vss (the datasheet's operating conditions) |
 | range_hi | input | high selects the high range (both halves of every Gm cell on) |
 | code5 to code0 | input | capacitor code, code5 the most significant bit; a higher code gives a lower centre |
 | pd | input | power-down, high turns the filter off and keeps the range and code; the reference on iref must be off while pd is high |
