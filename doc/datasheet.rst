@@ -175,10 +175,11 @@ corner of the kit.
      - high (wcs)
 
 The iref pin is the top of the bias block's reference diode stack, so the source must keep its 100 uA with the pin
-close to vdd. The biasop bench prints the pin's level with an ideal 100 uA source (``signoff sim
-signoff/kouri-track.toml biasop`` at the four corners, extracted bias block, commit fb69a03): 0.761 V at typical,
-0.805 V at slow_hot, 0.709 V at fast_cold and 0.904 V at slow_cold, which leaves 0.44, 0.27, 0.61 and 0.18 V to
-vdd. Every bench but the pd bench feeds iref from an ideal current source, held or ramped. A source that cannot
+close to vdd. The pin's level with an ideal 100 uA source, from the iref_pin line of the biasref bench in the
+sign-off run of kouri-track-bias (CI on a clean clone of commit f7efdb9, extracted bias block), is 0.761 V at
+typical, 0.805 V at slow_hot, 0.709 V at fast_cold and 0.904 V at slow_cold, which leaves 0.44, 0.27, 0.61 and
+0.18 V to vdd. The biasop bench (``signoff sim signoff/kouri-track.toml biasop``, commit fb69a03) prints the same
+levels. Every bench but the pd bench feeds iref from an ideal current source, held or ramped. A source that cannot
 hold its current that close to vdd delivers less at the slow corners, and the tail currents, the Gm and the centre
 frequencies fall with it.
 
