@@ -63,7 +63,7 @@ Ports
    * - kouri_track
      - iref
      - input
-     - bias reference current, 100 uA pushed into the pin, which sits up to 0.90 V above vss (operating conditions)
+     - bias reference current, 100 uA pushed into the pin; its level is under the operating conditions
    * - kouri_track
      - range_hi
      - input
