@@ -434,10 +434,11 @@ proc layout::bias {} {
 
     # decoupling mims
     # Upper row top-aligned under the band, lower row along the bottom edge. Every plate on vss is one sheet,
-    # joined by metal5 in the gaps and by two bridges between the rows under xc5. Neighbouring top plates need
-    # 1.64 um of TopMetal1 space, so the plates stand 0.5 um apart.
+    # joined by metal5 in the gaps and by two bridges between the rows under xc5; their top plates stand
+    # 2.0 um apart or more (TopMetal1 needs 1.64 um). xc4's plate, on vb_p, stands 0.6 um from xc2's: both are
+    # wider than 10 um over a 27.2 um run (M5.f).
     set lower_top [bs_cap xc4 0 0 26]
-    bs_cap xc2 27.7 0 26
+    bs_cap xc2 27.8 0 26
     bs_cap xc3 55.4 0 26
     bs_cap xc6 83.1 0 26
     bs_cap xc1 0 [expr {$bs_cap_top - 37.2}] 36
