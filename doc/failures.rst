@@ -236,9 +236,10 @@ Driver layout rules
 Bias layout
     PMOS dummies with their gates on the vb_p bar were not dropped by LVS and merged into an eleventh device, so the
     dummy gates are tied to vdd and the bar is broken at the inner dummy. Abutted MIM plates left 1.2 um between top
-    plates against the 1.64 um of TM1.b, so the plates are 0.5 um apart with metal5 between them where both bottom
-    plates are vss. Beside xc4's plate, on vb_p, 0.5 um broke M5.f (0.6 um beside a line wider than 10 um over a
-    run of more than 10 um), which the kit's KLayout deck did not report; xc2 stands 0.6 um from it. Magic refused to place a cell on an exact copy of itself still at the origin, which dropped three
+    plates against the 1.64 um of TM1.b, so the plates stand 0.4 to 0.6 um apart, with metal5 between them where
+    both bottom plates are vss. Beside xc4's plate, on vb_p, a gap of 0.5 um broke M5.f (0.6 um beside a line wider
+    than 10 um over a run of more than 10 um), which the kit's KLayout deck did not report; xc2 stands 0.6 um from
+    it. Magic refused to place a cell on an exact copy of itself still at the origin, which dropped three
     capacitors, so each cell is created away from the block and then moved.
 
 Tail reference at slow_cold
